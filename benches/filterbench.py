@@ -1,0 +1,212 @@
+"""Shared pieces of the transistor benches: the bench around the core, ngspice runs and
+the hand-over of a settled state from one run to the next."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+# Levels above the listed cells; they hold only wiring.
+UPPER_LEVELS = ["cells/vdba1.sp", "cells/vdba2.sp", "cells/mellow_quad_core.sp"]
+
+# ngspice lines that mean a run is worthless, whatever it printed afterwards.
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|timestep too small|"
+                   r"simulation\(s\) aborted|Unable to open|no such vector|"
+                   r"Transient op failed", re.M)
+
+
+class BenchError(Exception):
+    """A simulation or a measurement that could not be done."""
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Setting:
+    """The corner and files that signoff hands a command bench."""
+
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} does not exist")
+        self.params = {key[8:].lower(): value for key, value in os.environ.items()
+                       if key.startswith("SIGNOFF_") and key[8:] not in
+                       ("HEADER", "NETLIST", "DIR", "VDD", "TEMP", "PROCESS", "RES", "CAP", "HBT", "CORNER", "SEED")}
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    def preamble(self, title):
+        includes = "\n".join(f'.include "{ROOT / level}"' for level in UPPER_LEVELS)
+        return (f"* {title}\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n{includes}\n"
+                f".param vdd={self.vdd}\n")
+
+
+def run(setting, name, deck):
+    """Run one deck in the bench's folder and return its log."""
+    path = setting.folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (setting.folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise BenchError(f"ngspice stopped with exit code {done.returncode} in {name}; see {name}.log")
+    if match := FATAL.search(log):
+        raise BenchError(f"ngspice in {name}: {match.group(0).strip()}; see {name}.log")
+    return log
+
+
+def values(log, names):
+    """The 'name = number' lines of a log, for exactly the names asked; each must be there once."""
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+        if len(hits) != 1:
+            raise BenchError(f"the log has {len(hits)} values of {name}, not one")
+        try:
+            found[name] = float(hits[0])
+        except ValueError:
+            raise BenchError(f"{name} = {hits[0]} is not a number (a measure that found nothing)") from None
+    return found
+
+
+STATE = "* state of the previous run\n"
+
+
+def last_point(raw_path):
+    """Variable names with their kinds, and the values of the last point, of an ngspice raw
+    file of a transient, ASCII or binary."""
+    try:
+        blob = Path(raw_path).read_bytes()
+    except OSError as error:
+        raise BenchError(f"cannot read {raw_path}: {error}") from None
+    for marker, binary in ((b"Binary:\n", True), (b"Values:\n", False)):
+        if marker in blob:
+            break
+    else:
+        raise BenchError(f"{raw_path} is no ngspice raw file")
+    header, data = blob.split(marker, 1)
+    header = header.decode("ascii", "replace")
+    flags = re.search(r"(?m)^Flags:\s*(\S+)", header)
+    if flags and flags[1] != "real":
+        raise BenchError(f"{raw_path} holds {flags[1]} data, not a transient")
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", header.split("Variables:\n", 1)[-1], re.M)
+    if not names:
+        raise BenchError(f"{raw_path} names no variable")
+    if binary:
+        values = np.frombuffer(data, dtype="<f8")
+        if values.size < len(names) or values.size % len(names):
+            raise BenchError(f"{raw_path} is cut off inside a point")
+        last = values[-len(names):]
+    else:
+        words = data.split()
+        if len(words) < len(names) + 1 or len(words) % (len(names) + 1):
+            raise BenchError(f"{raw_path} is cut off inside a point")
+        last = [float(word) for word in words[-len(names):]]
+    return names, last
+
+
+def with_state(deck, raw_path):
+    """The deck with .ic cards that put every node where an ASCII raw file left it, but for
+    the nodes that the deck's own voltage sources drive."""
+    driven = {node.lower() for node in re.findall(r"(?im)^v\S*\s+(\S+)\s+0\s", deck)}
+    names, last = last_point(raw_path)
+    cards = []
+    for (name, kind), value in zip(names, last):
+        node = re.fullmatch(r"v\((.*)\)", name)
+        node = node[1] if node else name
+        # Device-internal nodes of the compact models can't take an initial condition.
+        if kind != "voltage" or "#" in node or node.lower() in driven:
+            continue
+        # one card each: ngspice misreads a single .ic card that runs to hundreds of entries
+        cards.append(f".ic v({node})={float(value):.9g}\n")
+    if not cards:
+        raise BenchError(f"{raw_path} names no node voltage")
+    if STATE not in deck:
+        raise BenchError("the deck has no place for the previous state")
+    return deck.replace(STATE, STATE + "".join(cards))
+
+
+def code_bits(code):
+    if not 0 <= code <= 31:
+        raise BenchError(f"code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def supplies(setting, ramp=True):
+    """Supply, references and input of the core. With ramp, everything starts from 0 V."""
+    def level(value):
+        return f"pwl(0 0 20u {value})" if ramp else f"{value}"
+    return f"""
+* supply and references, each through the chip's own source impedance
+vdd vdd 0 {level('{vdd}')}
+vcmsrc vcms 0 {level(0.6)}
+rvcm vcms vcm 1k
+cvcm vcm 0 10p
+vrlsrc vrls 0 {level(0.45)}
+rvrl vrls vrefl 1k
+cvrl vrefl 0 10p
+vrhsrc vrhs 0 {level(0.85)}
+rvrh vrhs vrefh 1k
+cvrh vrefh 0 10p
+ibias vdd ibias {'pwl(0 0 20u {ibias})' if ramp else '{ibias}'}
+.param ibias={setting.params.get('ibias', '100n')}
+* the output drives the ADC's 2 pF
+cload vout 0 2p
+"""
+
+
+def static_controls(code, preset):
+    """Digital inputs held by sources through 1 kOhm: the code and calibration off. preset is
+    "held", "released" (low), or "falling": let go through an RC of 20 us, so that the gates
+    are released smoothly after a restart."""
+    lines = ["* digital inputs held, calibration powered down"]
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
+    for name in ("az", "rst", "step", "strobe", "cal_pwr"):
+        lines.append(f"v{name} {name}s 0 0\nr{name} {name}s {name} 1k")
+    if preset == "falling":
+        lines.append("vpreset presets 0 0\nrpreset presets preset 1meg\ncpreset preset 0 20p")
+    elif preset == "released":
+        lines.append("vpreset presets 0 0\nrpreset presets preset 1k")
+    elif preset == "held":
+        lines.append("vpreset presets 0 {vdd}\nrpreset presets preset 1k")
+    else:
+        raise BenchError(f"preset is held, released or falling, not {preset!r}")
+    return "\n".join(lines) + "\n"
+
+
+CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
+        "preset az rst step strobe cal_pwr cmp vdd 0 mellow_quad_core\n")
+
+
+
+def small_signal(setting, name, deck, steps=("0.1u", "0.05u", "0.2u", "0.025u")):
+    """Run a deck whose .control starts with OPTRAN. The operating point is the end of a
+    fixed-step transient from the previous state, and such a run can stop on a step that
+    does not converge, so a few other steps are tried, in this order."""
+    if "OPTRAN" not in deck:
+        raise BenchError(f"the deck of {name} has no OPTRAN placeholder")
+    errors = []
+    for step in steps:
+        try:
+            return run(setting, name, deck.replace("OPTRAN", f"optran 0 0 0 {step} 100u 0"))
+        except BenchError as error:
+            errors.append(f"{step}: {error}")
+    raise BenchError(f"{name} found no operating point; " + "; ".join(errors))

@@ -1,0 +1,32 @@
+* Bias lines from the 100 nA reference
+* Every mirror uses 0.3 um fingers, exactly as in the
+* tails and folding sources they feed, because the thresholds move with finger width.
+* as=ad=0 lets the kit model compute junction areas and perimeters.
+.subckt bias ibias vbn vbnb vbp vdd vss
+
+* Unit tail line. At 38 nA/sq the line sits only 40 to 150 mV above vss, too little
+* for a plain diode to saturate, so a follower lifts the reference drain by its Vgs.
+xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264 $ stack of three, 2.64 sq at 100 nA: the tails' density, 38 nA/sq
+xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264
+xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264
+xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u $ follower, stack of three: at 500 nA/sq it keeps 0.13 V of Vgs even at ff and 70 C
+xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u
+xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
+xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ follower load, about 20 nA: fast enough to settle the 20 pF line 20 us after a supply ramp
+
+* folding source and cascode line, 17 nA per 0.3 um finger
+xca ca vbn vss vss sg13_lv_nmos w=11.4u l=10u ng=38 $ stack of three, 17 nA copy
+xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
+xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
+xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
+
+* buffer tail line, 200 nA/sq
+xcp vbnb vbp vdd vdd sg13_lv_pmos w=0.3u l=10u $ 17 nA copy
+xba ba vbnb vss vss sg13_lv_nmos w=2.7u l=10u ng=9 $ stack of three, 0.09 sq
+xbb bb vbnb ba vss sg13_lv_nmos w=2.7u l=10u ng=9
+xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9
+
+* line decoupling
+xkp vbp vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so the line starts low after a supply ramp: its diode pulls up fast, its sink pulls down at only 17 nA
+xkb vbnb vss cap_cmim w=25.8u l=25.8u $ 1 pF
+.ends bias

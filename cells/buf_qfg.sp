@@ -1,0 +1,47 @@
+* Quasi-floating-gate follower, folded cascode
+* Each gate sees its signal through Cs alone, so the loop gain keeps a = 0.8 and no
+* attenuation is wasted: a follower's pair only ever sees the small error voltage.
+* as=ad=0 lets the kit model compute junction areas and perimeters.
+.subckt buf_qfg in out vbnb vbp code0 code1 code2 code3 code4 preset vdd vss scale=1
+
+* preset entry
+xpre preset presetb vdd vss inv_lv
+
+* coupling, top plate on the floating gate
+xcsi gi in cap_cmim w=18.26u l=18.26u $ 0.5 pF
+xcsf gf out cap_cmim w=18.26u l=18.26u
+
+* pseudo-resistors on their own signal node, so the follower is DC coupled
+xri gi presetb in in sg13_lv_pmos w=0.3u l=0.3u
+xrf gf presetb out out sg13_lv_pmos w=0.3u l=0.3u
+
+* pair, 78 nA each per scale at mid code: gm 2.5 uS per scale, 480 kHz into 0.65 pF at scale 1
+xm1 f1 gi tail vss sg13_lv_nmos w={16e-6*scale} l=2u ng={ceil(1.6*scale)}
+xm2 f2 gf tail vss sg13_lv_nmos w={16e-6*scale} l=2u ng={ceil(1.6*scale)}
+
+* tail
+xdac vbnb code0 code1 code2 code3 code4 tail vdd vss tail_dac scale={scale}
+
+* folding sources, 170 nA per scale: 60 nA left in each branch at code 31
+xm7 f1 vbp vdd vdd sg13_lv_pmos w={3e-6*scale} l=10u ng={10*scale} $ ten 0.3 um fingers of the vbp diode
+xm8 f2 vbp vdd vdd sg13_lv_pmos w={3e-6*scale} l=10u ng={10*scale}
+
+* cascodes on vbp in their own well, three times the unit's for three times its branch current
+xm9 x vbp f1 f1 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
+xm10 out vbp f2 f2 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
+
+* cascoded mirror, 90 nA per branch per scale at mid code
+xm5 x x y vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)}
+xm3 y y vss vss sg13_lv_nmos w={2e-6*scale} l=10u
+xm6 out x z vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)}
+xm4 z y vss vss sg13_lv_nmos w={2e-6*scale} l=10u
+
+* estimated wiring and bottom-plate loads
+xw1 gi vss cparasitic c=3f
+xw2 gf vss cparasitic c=3f
+xw3 in vss cparasitic c=3f
+xw4 tail vss cparasitic c=5f
+xw5 f1 vss cparasitic c=3f
+xw6 f2 vss cparasitic c=3f
+xw7 out vss cparasitic c=5f
+.ends buf_qfg

@@ -1,0 +1,16 @@
+* Calibration ladder: step and comparator threshold from one rppd string
+* The ramp runs from vrefl to th, five eighths of the way up the string, and the
+* step t1 - vrefl is 1/N of that, so only resistor ratios reach the trim.
+.subckt cal_ladder vrefl vrefh t1 th en vdd vss
+
+* enable entry
+xen en enb vdd vss inv_lv
+
+* string, 1 uA while enabled
+xr1 t1 vrefl vss rppd w=0.5u l=42.2u $ step, 21.9 kOhm
+xr2 th t1 vss rppd w=0.5u l=438.6u $ 228.1 kOhm: (r1 + r2)/r1 = N = 11.4, set from the calibrated f0 at tt
+xr3 top th vss rppd w=0.5u l=288.5u $ 150 kOhm puts th at 0.625 of the string, 0.70 V
+
+* enable switch above both taps, so its resistance never reaches the ratio
+xsw top enb vrefh vdd sg13_lv_pmos w=2u l=0.13u
+.ends cal_ladder

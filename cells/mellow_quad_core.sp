@@ -1,0 +1,17 @@
+* mellow-quad analog core
+.subckt mellow_quad_core vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4
++ preset az rst step strobe cal_pwr cmp vdd vss
+
+* bias
+xbias ibias vbn vbnb vbp vdd vss bias
+
+* filter: VDBA1 compares the input with the output, VDBA2 closes the loop on itself
+xv1 vin vout z1 w1 vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss vdba1
+xv2 w1 vout z2 vout vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss vdba2
+xcap z1 z2 cr vss cap_array
+
+* calibration
+xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
+xrep t1 cr vbn vbp code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
+xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
+.ends mellow_quad_core

@@ -1,0 +1,76 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with what caused it and what
+was changed. Figures come from ngspice runs of the schematic at the corner named.
+
+## Five-transistor unit could not hold a ramp
+
+The plan's unit (NMOS pair, PMOS mirror) was sized first. At 17 nA the lv NMOS has a
+gm/gds of 25 to 37 even at L = 8 um, so the unit's output resistance was about 55 MOhm. On
+the replica's 0.625 pF that is a time constant of 34 us, about one integration window, so
+the ramp would droop by roughly 70%. The same device left the buffer with a loop gain of
+about 13 and a gain of 0.93. The units and buffers became folded cascodes, whose output
+sees only cascoded devices.
+
+## Mirrors off by a quarter
+
+The first bias diode and tail segments used different finger widths. This device's
+threshold moves with finger width, and buffer 2's tail came out 25% high, which collapsed
+its folding nodes. Every mirror now uses the 0.3 um finger of its diode.
+
+## Tail line near 0 V, diode out of saturation
+
+At the plan's 4 nA/sq the tail line sat 6 mV above vss at ff and 70 C, and a plain diode at
+that Vgs is not saturated, so the tails ran 30% above their ratio. The tails moved to
+38 nA/sq in stacks of three 10 um devices, and a follower lifts the diode's drain by its Vgs.
+The follower's first load (3 nA) made the line take 150 us to recover from the overshoot of
+a supply ramp; a 20 nA load settles it within 20 us of the ramp.
+
+## Operating point of the floating gates
+
+With the pseudo-resistors off, ngspice found no operating point of the closed loop at tt or
+ss (gmin and source stepping fail, and the fallback leaves the loop railed). The gates' DC
+level rests on leakage of a few fA, of which the pair's own gate current is as large as the
+pseudo-resistor's. The transient start from a held preset works: the benches power the core
+up with preset held, then start each later run from that state and release preset through an
+RC, taking the operating point from the end of that transient (OPTRAN). A single .ic card
+with some hundreds of entries was misread by ngspice, so each node gets its own card.
+
+## Latch-up state of the preset loop
+
+A DC solution exists in which both Z nodes sit near vdd, above the buffers' input range, and
+the buffers' outputs sit low. ngspice's operating point found it twice. The power-up
+transient did not enter it at any corner, but the start-up bench must show that it cannot.
+
+## Replica auto-zero not settled
+
+In the first full calibration the replica output was still moving 70 to 100 mV per two
+cycles at the end of auto-zero. Two causes were found. The FSM's digital nodes carried the
+same names as the core's analog inputs in the bench, which corrupted both; they are now named
+d_*. The replica started its auto-zero from 0 V and slewed; it is now held at vcm during the
+8 power-up cycles. The folding line vbp then still took 100 us to settle after the supply
+ramp, because its decoupling capacitor went to vdd; it now goes to vss. The residual at the
+end of auto-zero is 0.35 mV at tt.
+
+## Ramp out of the output range
+
+The plan's ramp from 0.45 to 0.85 V does not fit the folded cascode's output at 1.08 V. The
+ramp now ends at the ladder tap th, 0.70 V.
+
+## Mismatch from the cascoded mirror
+
+The first mismatch run (ten seeds at tt) spread f0 from 9.47 to 10.31 kHz, one seed outside
+the limit. The folded cascode passes the signal of one half through its NMOS mirror, so the
+mirror's ratio error is the unit's gm error, and the 0.4u/10u mirror had about 5% of it
+(1 sigma). The mirror is now a stack of three 10 um devices of ten 0.3 um fingers (90 um2),
+and the next run spread f0 from 9.75 to 10.10 kHz. The larger mirror has a lower pole, which
+raised Q from 0.77 to 0.84, and the calibration at ibias 80 nA now misses (pending).
+
+## Noise over the limit
+
+The first folded unit gave 178 uVrms at tt (mid-scale code, before calibration).
+Attempt 1: folding sources from 48 to 34 nA and a narrower mirror (0.4 um): 163 uVrms.
+Attempt 2: a three-device stack in the mirror, or a larger pair (8u/6u): 160 to 166 uVrms,
+no real gain. The calibrated filter gave 156.5 uVrms at tt, 141.6 at ss_cold and 180.3 at ff_hot
+(whole bench, before the mirror above grew), and 157.5 uVrms at tt after it. The noise falls as the code rises, which points at the fixed-current
+folding sources and mirror. A third attempt has not been made; the row stays pending.
