@@ -34,14 +34,11 @@ xm10 out vbp f2 f2 sg13_lv_pmos w=16u l=0.5u ng=2
 * cascoded mirror, 17 nA per branch at mid code
 xm5 x x y vss sg13_lv_nmos w=4u l=1u $ cascode, weak inversion for swing
 xm6 out x z vss sg13_lv_nmos w=4u l=1u
-* The mirror's ratio error is the unit's gm error, so its devices are stacks of three 10 um
-* devices of ten 0.3 um fingers: 90 um2, 1.4% in the ratio (1 sigma), 0.7% in gm.
-xm3a y y ya vss sg13_lv_nmos w=3u l=10u ng=10
-xm3b ya y yb vss sg13_lv_nmos w=3u l=10u ng=10
-xm3c yb y vss vss sg13_lv_nmos w=3u l=10u ng=10
-xm4a z y za vss sg13_lv_nmos w=3u l=10u ng=10
-xm4b za y zb vss sg13_lv_nmos w=3u l=10u ng=10
-xm4c zb y vss vss sg13_lv_nmos w=3u l=10u ng=10
+* The mirror's ratio error is the unit's gm error, and its pole delays half the signal:
+* ten 0.3 um fingers at L = 10 um give 30 um2 (2.8% in the ratio, 1.4% in gm, 1 sigma) and
+* keep the pole near 300 kHz, where a larger stack pulled f0 down at ss and 0 C.
+xm3 y y vss vss sg13_lv_nmos w=3u l=10u ng=10
+xm4 z y vss vss sg13_lv_nmos w=3u l=10u ng=10
 
 * estimated wiring and bottom-plate loads
 xw1 gp vss cparasitic c=3f

@@ -164,6 +164,6 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
        unit's gm error: 5% (1 sigma) with the first 4 um2 devices, and one mismatch seed
        outside the f0 limit.
      - serious
-     - 90 um2 mirror stacks. Their pole raised Q to 0.84, and the calibration at 80 nA of
-       ibias misses.
+     - 30 um2 mirror devices; a 90 um2 stack matched better but its pole pulled f0 down at
+       ss_cold. The calibration at 80 nA of ibias still misses.
      - whole: f0_mismatch; f0_ibias (pending)

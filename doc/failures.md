@@ -62,9 +62,12 @@ ramp now ends at the ladder tap th, 0.70 V.
 The first mismatch run (ten seeds at tt) spread f0 from 9.47 to 10.31 kHz, one seed outside
 the limit. The folded cascode passes the signal of one half through its NMOS mirror, so the
 mirror's ratio error is the unit's gm error, and the 0.4u/10u mirror had about 5% of it
-(1 sigma). The mirror is now a stack of three 10 um devices of ten 0.3 um fingers (90 um2),
-and the next run spread f0 from 9.75 to 10.10 kHz. The larger mirror has a lower pole, which
-raised Q from 0.77 to 0.84, and the calibration at ibias 80 nA now misses (pending).
+(1 sigma). A stack of three 10 um devices of ten fingers (90 um2) brought the seeds to 9.75
+to 10.10 kHz, but its pole, near 50 kHz, delays half of each unit's signal: Q rose to 0.84
+and the calibrated f0 fell to 9.10 kHz at ss_cold, which the slow replica ramp cannot see.
+The mirror is now one 10 um device of ten fingers (30 um2), whose pole is near 300 kHz: f0 is
+9.75 to 10.01 kHz over the corners and 9.79 to 10.49 kHz over the seeds. The calibration at
+80 nA of ibias still ends 6.9% low (pending), which points at the same pole.
 
 ## Noise over the limit
 
@@ -72,5 +75,5 @@ The first folded unit gave 178 uVrms at tt (mid-scale code, before calibration).
 Attempt 1: folding sources from 48 to 34 nA and a narrower mirror (0.4 um): 163 uVrms.
 Attempt 2: a three-device stack in the mirror, or a larger pair (8u/6u): 160 to 166 uVrms,
 no real gain. The calibrated filter gave 156.5 uVrms at tt, 141.6 at ss_cold and 180.3 at ff_hot
-(whole bench, before the mirror above grew), and 157.5 uVrms at tt after it. The noise falls as the code rises, which points at the fixed-current
+(whole bench, first mirror), and 156.3, 143.3 and 178.0 uVrms with the present one. The noise falls as the code rises, which points at the fixed-current
 folding sources and mirror. A third attempt has not been made; the row stays pending.

@@ -1,0 +1,96 @@
+# mellow-quad datasheet
+
+mellow-quad is a second-order low-pass gm-C filter of 10 kHz for IHP SG13G2. Its corner is
+trimmed on every request by a 5-bit successive-approximation search that compares a replica
+transconductor against the chip's 1 MHz clock, so f0 holds over process, supply and
+temperature without a trimmed reference. This page describes the first transistor cut; every
+figure is from the schematic with estimated wire loads, and the layout does not exist yet.
+
+## Ports
+
+| port | direction | level | notes |
+|---|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V | |
+| vin | input | sensor signal, 150 mVpp at 2 kHz in the benches | AC coupled; its DC level must be settled when cal_done rises |
+| vout | output | low-pass output at vcm | drives the ADC's 2 pF |
+| vcm | reference | 0.60 V | |
+| vrefl, vrefh | reference | 0.45 V and 0.85 V | only the calibration ladder loads them, 1 uA while it runs |
+| ibias | reference | 100 nA into the pin | the pin is the drain of the tail line's reference device |
+| clk | input | 1 MHz | |
+| rst_n | input | active low | low for at least 10 us after vdd is up |
+| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs |
+| cal_done, code[4:0] | output | | calibration finished, trim code held |
+
+## Operation
+
+The filter is the two-integrator loop of the VDBA biquad. VDBA1 integrates vin - vout onto
+C1 (5 pF); its buffered output drives VDBA2, which has two units in parallel (gm2 = 2 gm1 for
+Q = 0.707), integrates onto C2 and drives vout. Each unit's gates see their signal and vcm
+through two equal 0.5 pF MIM capacitors, so the pair takes about half of the input. An off
+PMOS, whose well sits on the gate's own reference, holds each gate's DC level: vcm for the
+filter input, the gate's own signal node everywhere else, so the loop is DC coupled through
+its feedback and AC coupled at its input.
+
+Every tail in the filter, the buffers and the replica is a DAC of its own: 0.6 of nominal
+plus binary segments of 0.8/31, all under fixed gate lines. The code moves every tail
+together, so gm and the buffers' bandwidth move together.
+
+While rst_n is low and for 512 cycles after it rises, and from every cal_en until cal_done,
+the FSM holds preset: every floating gate is tied to its reference and the loop runs at full
+DC gain. All gates are released on one clock edge.
+
+### Calibration
+
+| step | cycles | what happens |
+|---|---|---|
+| power-up | 8 | replica, comparator and ladder on; replica output held at vcm; az high |
+| auto-zero | 24 | replica closed as a follower onto its N gate, comparator preamplifier zeroed |
+| each bit, MSB first | 38 | trial code 2, ramp reset to vrefl 2, step and integrate 32, strobe 1, decision 1 |
+| final load | 2 | code held, calibration blocks off |
+
+In each trial the replica integrates the ladder step t1 - vrefl onto CR (C/8, 0.625 pF) for
+32 clock periods, and the comparator checks whether the ramp has passed the ladder tap th,
+five eighths of the way from vrefl to vrefh (0.70 V). The bit is kept when the ramp stays
+below th. The replica's fixed tail segment is half an LSB smaller than the filter's, so the
+search rounds to the nearest code. The ratio of the ladder, N = 11.4, was set from the
+calibrated f0 at tt; only resistor ratios, a capacitor ratio and the clock reach the trim.
+cal_done rises 226 cycles after the cal_en edge at the pin.
+
+## Blocks
+
+| block | file | contents | ports |
+|---|---|---|---|
+| transconductor unit | cells/ota_qfg.sp | QFG NMOS pair, tail DAC, PMOS folding sources and cascodes, cascoded NMOS mirror, two Cs/Cb dividers, two pseudo-resistors | inp inn refp refn out vbn vbp code[4:0] preset vcm vdd vss |
+| buffer | cells/buf_qfg.sp | QFG follower of the same topology, gates coupled through Cs alone | in out vbnb vbp code[4:0] preset vdd vss |
+| tail DAC | cells/tail_dac.sp | fixed segment and 1 to 16 LSB segments, drain switches | vb code[4:0] tail vdd vss |
+| VDBA1, VDBA2 | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp code[4:0] preset vcm vdd vss |
+| replica | cells/replica.sp | one unit, step, reset and power switches | t1 out vbn vbp code[4:0] az rst step en vcm vrefl vdd vss |
+| capacitor array | cells/cap_array.sp | C1, C2 (8 units), CR (1 unit), dummies | c1 c2 cr vss |
+| bias | cells/bias.sp | tail line with a follower-lifted reference, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
+| ladder | cells/cal_ladder.sp | rppd string, enable switch | vrefl vrefh t1 th en vdd vss |
+| comparator | cells/strongarm.sp | auto-zeroed preamplifier, StrongARM latch, SR latch | inp inn clk az en q vdd vss |
+| analog core | cells/mellow_quad_core.sp | the above, wired | the IP's analog ports and the FSM's controls |
+| calibration FSM | rtl/cal_fsm.sv | preset timer, SAR and sequencing | clk rst_n cal_en cmp code[4:0] preset az rst step strobe cal_pwr cal_done |
+
+Every digital input of an analog block enters through its own inverter (cells/inv_lv.sp).
+
+## Characteristics
+
+CHARACTERISTICS_TABLE
+
+![Calibrated response at the three corners](response.png)
+
+![Replica ramp and trial code during a calibration at tt](calibration.png)
+
+![Output spectrum of the 2 kHz tone at tt](tone.png)
+
+The plots are written by doc/plot_datasheet.py from the run folders of the whole bench.
+
+## Known limits of this cut
+
+- Integrated output noise is over 150 uVrms at tt and ff_hot.
+- With ibias at 80 nA instead of 100 nA the calibration does not reach 10 kHz.
+- Stability, start-up, the real-number model, the FSM's layout flow and the drawn core are
+  not built yet; signoff/pending lists each.
+- ngspice devices are silent in a transient, and the noise figures come from .noise at the
+  calibrated code.
