@@ -69,7 +69,7 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
    * - 10
      - CPU time of the whole bench unknown.
      - budget
-     - Measured: one whole run at tt takes about 4.5 minutes of CPU (see README).
+     - Measured: one whole run at tt takes about 4.4 minutes of CPU (see README).
      - CI log
    * - 11
      - The extra half-LSB segment during trials has the wrong sign, so the search lands

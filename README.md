@@ -22,10 +22,31 @@ PMOS holds each gate's DC level.
 ## Results
 
 First transistor cut, schematic with estimated wire loads, from the sign-off run of the
-commit that holds this file (`signoff run signoff/mellow_quad.toml`). Corners: tt (1.2 V,
+commit before this table was filled in (`signoff run signoff/mellow_quad.toml` in
+`.ci/run`, commit d2dd5f9). Corners: tt (1.2 V,
 27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V, 70 C, passives bcs).
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.01 kHz | 9.75 kHz | 9.80 kHz | met |
+| f0, ten mismatch seeds at tt | 9.5 to 10.5 kHz | 9.79 to 10.49 kHz | | | met |
+| code left by the calibration | | 17 | 17 | 17 | |
+| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 | met |
+| supply power, calibration off | at most 3.6 uW | 1.80 uW | 1.57 uW | 2.22 uW | met (tt) |
+| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.7 dBc | -59.9 dBc | -50.8 dBc | met |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 156.3 uVrms | 143.3 uVrms | 178.0 uVrms | missed, pending |
+| buffer gain Vw/Vz at 1 kHz (worst VDBA) | at least 0.95 | 0.9993 | 0.9992 | 0.9989 | met |
+| low-frequency corner at 70 C | at most 20 Hz | 0.20 Hz | 0.16 Hz | 0.26 Hz | met |
+| 2 kHz tone gain | -0.5 to 0.5 dB | 0.006 dB | | | met |
+| gain at 100 kHz | at most -30 dB | -39.6 dB | -40.1 dB | -39.9 dB | met |
+| f0 with ibias at 80 and 125 nA (own row) | 9.5 to 10.5 kHz | 9.31 and 10.14 kHz | | | 80 nA missed, pending |
+| comparator threshold error (own row) | within 2 mV | 0.09 mV | -0.01 mV | 0.11 mV | met |
+| unknown FSM outputs after reset | 0 | 0 | | | met |
+
+The -3 dB point after calibration is 11.0, 10.7 and 10.6 kHz, and f0 before trim, at code 16,
+is 9.79, 9.53 and 9.64 kHz. The sign-off run took 15 minutes on 8 cores (106 minutes of CPU),
+and one whole-filter run at tt takes about 4.4 minutes of CPU (three runs one at a time took
+793 s).
 
 Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`: everything that fails is on
 the pending list, signoff/pending, which says why. The noise row is missed, and the stability,

@@ -76,7 +76,30 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Schematic figures from the sign-off run of commit d2dd5f9, tt (1.2 V, 27 C), ss_cold (1.08 V,
+0 C, passives wcs) and ff_hot (1.32 V, 70 C, passives bcs).
+
+| parameter | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|
+| f0 after calibration (-90 degree point) | 10.01 | 9.75 | 9.80 | kHz |
+| -3 dB point after calibration | 11.01 | 10.70 | 10.56 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.78 | 0.77 | 0.76 | |
+| calibrated code | 17 | 17 | 17 | |
+| f0 before trim, code 16 | 9.79 | 9.53 | 9.64 | kHz |
+| calibration time from cal_en | 226.3 | 226.3 | 226.3 | cycles |
+| supply power, calibration off | 1.80 | 1.57 | 2.22 | uW |
+| THD, 150 mVpp at 2 kHz | -61.7 | -59.9 | -50.8 | dBc |
+| gain at 2 kHz | 0.006 | 0.005 | -0.070 | dB |
+| gain at 100 kHz, from 1 kHz | -39.6 | -40.1 | -39.9 | dB |
+| output noise, 100 Hz to 100 kHz | 156.3 | 143.3 | 178.0 | uVrms |
+| buffer gain at 1 kHz, VDBA1 and VDBA2 | 0.9994, 0.9993 | 0.9993, 0.9992 | 0.9993, 0.9989 | V/V |
+| low-frequency corner, at 70 C | 0.20 | 0.16 | 0.26 | Hz |
+| comparator threshold error after auto-zero | 0.09 | -0.01 | 0.11 | mV |
+| replica output still moving at the end of auto-zero | 0.35 | 0.02 | 0.51 | mV per 2 cycles |
+
+Ten mismatch seeds at tt gave f0 from 9.79 to 10.49 kHz after calibration. With ibias at
+125 nA the calibration leaves 10.14 kHz (code 9); at 80 nA it leaves 9.31 kHz (code 29),
+outside the limit.
 
 ![Calibrated response at the three corners](response.png)
 
