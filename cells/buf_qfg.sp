@@ -31,8 +31,8 @@ xm9 x vbp f1 f1 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
 xm10 out vbp f2 f2 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
 
 * cascoded mirror, 90 nA per branch per scale at mid code
-xm5 x x y vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)}
-xm3 y y vss vss sg13_lv_nmos w={2e-6*scale} l=10u
+xm5 x x y vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)} $ cascode, weak inversion for swing
+xm3 y y vss vss sg13_lv_nmos w={2e-6*scale} l=10u $ long for output resistance; the follower's loop gain hides its ratio error
 xm6 out x z vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)}
 xm4 z y vss vss sg13_lv_nmos w={2e-6*scale} l=10u
 

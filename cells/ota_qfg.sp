@@ -36,7 +36,8 @@ xm5 x x y vss sg13_lv_nmos w=4u l=1u $ cascode, weak inversion for swing
 xm6 out x z vss sg13_lv_nmos w=4u l=1u
 * The mirror's ratio error is the unit's gm error, and its pole delays half the signal:
 * ten 0.3 um fingers at L = 10 um give 30 um2 (2.8% in the ratio, 1.4% in gm, 1 sigma) and
-* keep the pole near 300 kHz, where a larger stack pulled f0 down at ss and 0 C.
+* keep the pole at about 300 kHz (hand estimate), where a 90 um2 stack pulled f0 down at
+* ss and 0 C.
 xm3 y y vss vss sg13_lv_nmos w=3u l=10u ng=10
 xm4 z y vss vss sg13_lv_nmos w=3u l=10u ng=10
 

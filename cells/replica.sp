@@ -13,7 +13,7 @@ xsd stepb stepo vdd vss inv_lv
 xad azb azo vdd vss inv_lv
 
 * reset target: vcm while az is high (power-up), vrefl before each trial
-xna1 na1 azb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xna1 na1 azb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ minimum NOR gates: they only drive two switch gates
 xna2 tovcm rstb na1 vdd sg13_lv_pmos w=0.6u l=0.13u
 xna3 tovcm azb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xna4 tovcm rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -23,18 +23,18 @@ xnb3 torefl azo vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnb4 torefl rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * power switch on the unit's supply: every branch of the unit starts at its vdd pin
-xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 1 mV drop at the unit's 0.1 uA
 
 * unit: az presets both gates, and the N gate's reference is the output, so auto-zero
 * closes the unit as a follower and leaves its offset on the N gate
 xu plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
 
 * step: plate from vrefl to t1
-xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u
+xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ tens of kOhm on, against 0.5 pF and a 4 us reset
 xsb plate stepo t1 vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ramp reset
-xsr out torefl vrefl vss sg13_lv_nmos w=0.3u l=0.13u
+xsr out torefl vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, so the charge it leaves on CR is 0.1% of the ramp; its source sits 0.45 V above its off gate
 xsc out tovcm vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
 xw1 plate vss cparasitic c=3f

@@ -6,7 +6,8 @@ Each row gives the failing case, how serious it is, what was done, and the run o
 would show it coming back. Rows 1 to 10 come from the review of the plan, rows 11 to 16 from
 a second reading of the plan and the specification, and rows 17 onwards were found here while
 simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benches of
-``signoff/mellow_quad.toml``.
+``signoff/mellow_quad.toml``. The figures in the last column are from the schematic, in the
+sign-off run of commit d2dd5f9.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +61,7 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
      - Low corner is set by Cs, not Cg.
      - budget
      - Taken as given.
-     - ac: fl_hz at 70 C (0.18 to 0.27 Hz)
+     - ac: fl_hz at 70 C (0.16 to 0.26 Hz)
    * - 9
      - Power heading disagreed with its table.
      - budget
@@ -77,7 +78,7 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
      - serious
      - No trial segment. The replica's fixed tail segment is one finger (half an LSB)
        smaller than the filter's, so a trial tests code - 0.5 and the search rounds.
-     - whole: f0 at every corner (within 0.6% of 10 kHz)
+     - whole: f0 at every corner (9.75 to 10.01 kHz)
    * - 12
      - A step of the sensor's DC level at wake rails the filter for seconds after cal_done.
      - serious
@@ -115,7 +116,7 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
      - serious
      - Units and buffers are folded cascodes (NMOS pair, PMOS folding sources and cascodes,
        cascoded NMOS mirror).
-     - buffer: gain (0.9987 to 0.9993); whole: f0
+     - buffer: gain (0.9989 to 0.9994); whole: f0
    * - 18
      - The ramp from 0.45 to 0.85 V does not fit the folded cascode's output at 1.08 V
        (0.30 to 0.75 V at ss and 0 C).
@@ -128,7 +129,7 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
      - serious
      - Tails at 38 nA/sq in stacks of three 10 um devices; the bias diode's drain is lifted
        by a follower.
-     - ac: f0_untrimmed at every corner (9.56 to 10.06 kHz)
+     - ac: f0_untrimmed at every corner (9.53 to 9.79 kHz)
    * - 20
      - Mirror ratios were 25% off, because this device's threshold moves with finger width.
      - moderate
@@ -154,8 +155,9 @@ simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benc
        an RC. The drift after seconds is not yet bounded by a bench.
      - the start-up bench (not built yet, listed)
    * - 24
-     - Integrated output noise is 142 to 180 uVrms against 150 uVrms: each unit's folding
-       sources and mirror add about as much noise as its pair.
+     - Integrated output noise is 143 to 178 uVrms against 150 uVrms. It falls as the code
+       rises, which points at each unit's fixed-current folding sources and mirror; no
+       breakdown by device was made.
      - serious
      - Not met; two attempts recorded in doc/failures.md.
      - whole: noise (pending)

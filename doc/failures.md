@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while the first cut was built, with what caused it and what
-was changed. Figures come from ngspice runs of the schematic at the corner named.
+was changed. Figures come from ngspice runs of the schematic at the corner named: runs made
+while designing, outside CI and not kept, except those said to come from the sign-off run
+of commit d2dd5f9.
 
 ## Five-transistor unit could not hold a ramp
 
@@ -34,7 +36,9 @@ level rests on leakage of a few fA, of which the pair's own gate current is as l
 pseudo-resistor's. The transient start from a held preset works: the benches power the core
 up with preset held, then start each later run from that state and release preset through an
 RC, taking the operating point from the end of that transient (OPTRAN). A single .ic card
-with some hundreds of entries was misread by ngspice, so each node gets its own card.
+with some hundreds of entries was misread by ngspice, so each node gets its own card. The
+fixed-step transient of OPTRAN stopped on some steps and not on others, so the benches try
+four steps in a fixed order.
 
 ## Latch-up state of the preset loop
 
@@ -50,7 +54,7 @@ same names as the core's analog inputs in the bench, which corrupted both; they 
 d_*. The replica started its auto-zero from 0 V and slewed; it is now held at vcm during the
 8 power-up cycles. The folding line vbp then still took 100 us to settle after the supply
 ramp, because its decoupling capacitor went to vdd; it now goes to vss. The residual at the
-end of auto-zero is 0.35 mV at tt.
+end of auto-zero is 0.35 mV at tt (sign-off run of d2dd5f9).
 
 ## Ramp out of the output range
 
@@ -65,8 +69,9 @@ mirror's ratio error is the unit's gm error, and the 0.4u/10u mirror had about 5
 (1 sigma). A stack of three 10 um devices of ten fingers (90 um2) brought the seeds to 9.75
 to 10.10 kHz, but its pole, near 50 kHz, delays half of each unit's signal: Q rose to 0.84
 and the calibrated f0 fell to 9.10 kHz at ss_cold, which the slow replica ramp cannot see.
-The mirror is now one 10 um device of ten fingers (30 um2), whose pole is near 300 kHz: f0 is
-9.75 to 10.01 kHz over the corners and 9.79 to 10.49 kHz over the seeds. The calibration at
+The mirror is now one 10 um device of ten fingers (30 um2), whose pole is estimated near
+300 kHz: f0 is 9.75 to 10.01 kHz over the corners and 9.79 to 10.49 kHz over the seeds
+(sign-off run of d2dd5f9). The calibration at
 80 nA of ibias still ends 6.9% low (pending), which points at the same pole.
 
 ## Noise over the limit
@@ -75,5 +80,6 @@ The first folded unit gave 178 uVrms at tt (mid-scale code, before calibration).
 Attempt 1: folding sources from 48 to 34 nA and a narrower mirror (0.4 um): 163 uVrms.
 Attempt 2: a three-device stack in the mirror, or a larger pair (8u/6u): 160 to 166 uVrms,
 no real gain. The calibrated filter gave 156.5 uVrms at tt, 141.6 at ss_cold and 180.3 at ff_hot
-(whole bench, first mirror), and 156.3, 143.3 and 178.0 uVrms with the present one. The noise falls as the code rises, which points at the fixed-current
+(whole bench, first mirror), and 156.3, 143.3 and 178.0 uVrms with the present one (sign-off
+run of d2dd5f9). The noise falls as the code rises, which points at the fixed-current
 folding sources and mirror. A third attempt has not been made; the row stays pending.
