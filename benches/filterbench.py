@@ -174,15 +174,16 @@ cload vout 0 2p
 
 def static_controls(code, preset):
     """Digital inputs held by sources through 1 kOhm: the code and calibration off. preset is
-    "held", "released" (low), or "falling": let go through an RC of 20 us, so that the gates
-    are released smoothly after a restart."""
+    "held", "released" (low), or "falling": let go through an RC of 60 us. The restart
+    disturbs the bias lines for some tens of microseconds, and the gates must stay tied until
+    they have settled, or each gate stores the error it had at release."""
     lines = ["* digital inputs held, calibration powered down"]
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
     for name in ("az", "rst", "step", "strobe", "cal_pwr"):
         lines.append(f"v{name} {name}s 0 0\nr{name} {name}s {name} 1k")
     if preset == "falling":
-        lines.append("vpreset presets 0 0\nrpreset presets preset 1meg\ncpreset preset 0 20p")
+        lines.append("vpreset presets 0 0\nrpreset presets preset 3meg\ncpreset preset 0 20p")
     elif preset == "released":
         lines.append("vpreset presets 0 0\nrpreset presets preset 1k")
     elif preset == "held":
@@ -197,16 +198,20 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 
 
 
-def small_signal(setting, name, deck, steps=("0.1u", "0.05u", "0.2u", "0.025u")):
+def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u")):
     """Run a deck whose .control starts with OPTRAN. The operating point is the end of a
     fixed-step transient from the previous state, and such a run can stop on a step that
-    does not converge, so a few other steps are tried, in this order."""
+    does not converge, so a few other steps are tried, in this order.
+
+    That transient starts the compact models' charges from zero, as uic does, and its first
+    step kicks every node. The kick is healed only while preset still ties the gates, which
+    is why "falling" holds preset for some 50 us."""
     if "OPTRAN" not in deck:
         raise BenchError(f"the deck of {name} has no OPTRAN placeholder")
     errors = []
     for step in steps:
         try:
-            return run(setting, name, deck.replace("OPTRAN", f"optran 0 0 0 {step} 100u 0"))
+            return run(setting, name, deck.replace("OPTRAN", f"optran 0 0 0 {step} 250u 0"))
         except BenchError as error:
             errors.append(f"{step}: {error}")
     raise BenchError(f"{name} found no operating point; " + "; ".join(errors))

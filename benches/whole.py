@@ -4,7 +4,9 @@ the 2 kHz tone at the code that the calibration left.
 
 The floating gates make a plain operating point unsolvable, so every run after the first
 starts from the state that the calibration left (.ic), with preset still held, and releases
-preset through an RC before anything is measured."""
+preset through an RC before anything is measured. The tone run takes that state without uic:
+under uic ngspice starts the compact models' charges from zero, and the first step kicks
+every floating gate by tens of millivolts, which the gates then keep."""
 
 import subprocess
 import sys
@@ -117,7 +119,7 @@ rsrc src vin 10k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1u {stop} 0 0.5u uic
+tran 0.1u {stop} 0 0.5u
 wrdata tone.txt v(src) v(vout)
 let supply = -i(vdd)
 meas tran isupply avg supply from={TONE_START + TONE_SETTLE} to={stop}
