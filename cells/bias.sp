@@ -1,5 +1,5 @@
 * Bias lines from the 100 nA reference
-* Every mirror uses 0.3 um fingers, exactly as in the
+* Every mirror uses 0.3 um fingers of the same length, exactly as in the
 * tails and folding sources they feed, because the thresholds move with finger width.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
 .subckt bias ibias vbn vbnb vbp vdd vss
@@ -18,10 +18,10 @@ xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ follower load, about 20 nA:
 xca ca vbn vss vss sg13_lv_nmos w=11.4u l=10u ng=38 $ stack of three, 17 nA copy
 xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
 xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
-xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=10u
+xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ long, so every folding source on vbp runs at gm/Id 9
 
 * buffer tail line, 200 nA/sq
-xcp vbnb vbp vdd vdd sg13_lv_pmos w=0.3u l=10u $ 17 nA copy
+xcp vbnb vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ 17 nA copy
 xba ba vbnb vss vss sg13_lv_nmos w=2.7u l=10u ng=9 $ stack of three, 0.09 sq
 xbb bb vbnb ba vss sg13_lv_nmos w=2.7u l=10u ng=9
 xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9

@@ -23,12 +23,15 @@ xm2 f2 gf tail vss sg13_lv_nmos w={16e-6*scale} l=2u ng={ceil(1.6*scale)}
 xdac vbnb code0 code1 code2 code3 code4 tail vdd vss tail_dac scale={scale}
 
 * folding sources, 170 nA per scale: 60 nA left in each branch at code 31
-xm7 f1 vbp vdd vdd sg13_lv_pmos w={3e-6*scale} l=10u ng={10*scale} $ ten 0.3 um fingers of the vbp diode
-xm8 f2 vbp vdd vdd sg13_lv_pmos w={3e-6*scale} l=10u ng={10*scale}
+* Half the diode's length gives 2.01 times its current per finger at every corner. At the
+* diode's own 40 um these sources would hang 6 pF on vbp, which its sink pulls back at only
+* 17 nA after vdd has dragged it up: the units then start without folding current.
+xm7 f1 vbp vdd vdd sg13_lv_pmos w={1.5e-6*scale} l=20u ng={5*scale} $ five 34 nA fingers
+xm8 f2 vbp vdd vdd sg13_lv_pmos w={1.5e-6*scale} l=20u ng={5*scale}
 
-* cascodes on vbp in their own well, three times the unit's for three times its branch current
-xm9 x vbp f1 f1 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
-xm10 out vbp f2 f2 sg13_lv_pmos w={48e-6*scale} l=0.5u ng={6*scale}
+* cascodes on vbp in their own well, five times the unit's for five times its branch current
+xm9 x vbp f1 f1 sg13_lv_pmos w={5e-6*scale} l=1u ng={scale}
+xm10 out vbp f2 f2 sg13_lv_pmos w={5e-6*scale} l=1u ng={scale}
 
 * cascoded mirror, 90 nA per branch per scale at mid code
 xm5 x x y vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)} $ cascode, weak inversion for swing

@@ -8,8 +8,8 @@ xen en enb vdd vss inv_lv
 
 * string, 1 uA while enabled
 xr1 t1 vrefl vss rppd w=0.5u l=42.2u $ step, 21.9 kOhm
-xr2 th t1 vss rppd w=0.5u l=438.6u $ 228.1 kOhm: (r1 + r2)/r1 = N = 11.4, set from the calibrated f0 at tt
-xr3 top th vss rppd w=0.5u l=288.5u $ 150 kOhm puts th at 0.625 of the string, 0.70 V
+xr2 th t1 vss rppd w=0.5u l=420.3u $ 218.6 kOhm: (r1 + r2)/r1 = N = 10.98, set from the calibrated f0 at tt
+xr3 top th vss rppd w=0.5u l=277.5u $ 144.3 kOhm puts th at 0.625 of the string, 0.70 V
 
 * enable switch above both taps, so its resistance never reaches the ratio
 xsw top enb vrefh vdd sg13_lv_pmos w=2u l=0.13u

@@ -8,7 +8,9 @@ xbias ibias vbn vbnb vbp vdd vss bias
 * filter: VDBA1 compares the input with the output, VDBA2 closes the loop on itself
 xv1 vin vout z1 w1 vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss vdba1
 xv2 w1 vout z2 vout vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss vdba2
-xcap z1 z2 cr vss cap_array
+xl1 z1 c1 vss lead_res
+xl2 z2 c2 vss lead_res
+xcap c1 c2 cr vss cap_array
 
 * calibration
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder

@@ -23,23 +23,23 @@ xm2 f2 gn tail vss sg13_lv_nmos w=4u l=4u
 xdac vbn code0 code1 code2 code3 code4 tail vdd vss tail_dac fixed={fixed}
 
 * folding sources, 34 nA each: 10 nA is left in each branch at code 31
-xm7 f1 vbp vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2 $ 0.3 um fingers, as the vbp diode; nearly strong inversion, so quieter than the pair
-xm8 f2 vbp vdd vdd sg13_lv_pmos w=0.6u l=10u ng=2
+xm7 f1 vbp vdd vdd sg13_lv_pmos w=0.6u l=40u ng=2 $ two fingers of the vbp diode: gm/Id 9, half the pair's, so the fold adds little noise
+xm8 f2 vbp vdd vdd sg13_lv_pmos w=0.6u l=40u ng=2
 
-* Cascodes share vbp. Wide, short and in their own well, they need 0.22 V less Vsg
-* than the sources, which leaves the sources 0.23 to 0.26 V at every corner.
-xm9 x vbp f1 f1 sg13_lv_pmos w=16u l=0.5u ng=2
-xm10 out vbp f2 f2 sg13_lv_pmos w=16u l=0.5u ng=2
+* Cascodes share vbp. In their own well they need 0.25 V less Vsg than the sources,
+* which is the sources' saturation voltage at every corner and no more.
+xm9 x vbp f1 f1 sg13_lv_pmos w=1u l=1u $ Vsg 0.29 V at 17 nA, against 0.54 V for the sources
+xm10 out vbp f2 f2 sg13_lv_pmos w=1u l=1u
 
 * cascoded mirror, 17 nA per branch at mid code
 xm5 x x y vss sg13_lv_nmos w=4u l=1u $ cascode, weak inversion for swing
 xm6 out x z vss sg13_lv_nmos w=4u l=1u
-* The mirror's ratio error is the unit's gm error, and its pole delays half the signal:
-* ten 0.3 um fingers at L = 10 um give 30 um2 (2.8% in the ratio, 1.4% in gm, 1 sigma) and
-* keep the pole at about 300 kHz (hand estimate), where a 90 um2 stack pulled f0 down at
-* ss and 0 C.
-xm3 y y vss vss sg13_lv_nmos w=3u l=10u ng=10
-xm4 z y vss vss sg13_lv_nmos w=3u l=10u ng=10
+* The mirror sits near strong inversion, because the lv NMOS in weak inversion needs only
+* 0.05 V of Vgs at ff and 70 C, which leaves the diode unsaturated and the ratio dependent
+* on the output voltage. At 17 nA the 0.3u/30u device has Vgs 0.19 to 0.32 V and gm/Id 15,
+* its pole is near 500 kHz with both gates, and 9 um2 gives 2% per device (1 sigma).
+xm3 y y vss vss sg13_lv_nmos w=0.3u l=30u
+xm4 z y vss vss sg13_lv_nmos w=0.3u l=30u
 
 * estimated wiring and bottom-plate loads
 xw1 gp vss cparasitic c=3f
