@@ -65,6 +65,10 @@ ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Python 3 wit
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
 a venv of the checkout and runs `make test`.
 
+No own script of the two IHP rules that the specification names (LU.b and the wide-line
+spacing) is written, because the DRC in signoff runs the kit's KLayout deck with its FEOL,
+BEOL and recommended rules, which hold LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR.
+
 ## Layout of the repository
 
 | folder | contents |
