@@ -1,4 +1,4 @@
-* Replica transconductor for calibration: one unit with reset, step and power switches
+* Replica transconductor for calibration: two units with reset, step and power switches
 * The unit's fixed tail segment is half an LSB (one finger) smaller than the filter's, so a
 * trial that ends below the threshold tests code - 0.5 and the search rounds to the nearest code.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
@@ -23,14 +23,16 @@ xnb3 torefl azo vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnb4 torefl rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * power switch on the unit's supply: every branch of the unit starts at its vdd pin
-xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 1 mV drop at the unit's 0.1 uA
+xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 1 mV drop at the units' 0.2 uA
 
-* unit: az presets both gates, and the N gate's reference is the output, so auto-zero
-* closes the unit as a follower and leaves its offset on the N gate
-xu plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
+* Two units in parallel on half the step average their gm error, which calibration cannot
+* remove, down by the square root of two. az presets every gate, and the N gates' reference
+* is the output, so auto-zero closes both units as one follower and stores their net offset.
+xu1 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
+xu2 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
 
 * step: plate from vrefl to t1
-xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ tens of kOhm on, against 0.5 pF and a 4 us reset
+xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ tens of kOhm on, against 1 pF and a 4 us reset
 xsb plate stepo t1 vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ramp reset
