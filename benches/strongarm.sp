@@ -89,6 +89,12 @@ rlo2 zo2 0 1k
 xoff inpo inno zo0 zo1 zo2 qo vddoff vss strongarm
 xloado qo qloado vddl vss inv_lv
 
+* defined start
+* The coupling capacitors' back plates float until the first auto-zero and the SR latch is
+* bistable, so both are given a start state and no operating point has to guess them.
+.ic v(xdut.backs)=0.3 v(xdut.backd)=0.3 v(xdut.qi)=0 v(xdut.qbi)={vdd}
+.ic v(xoff.backs)=0 v(xoff.backd)=0 v(xoff.qi)=0 v(xoff.qbi)=0
+
 .option method=gear reltol=1e-4 chgtol=1e-18 abstol=1e-14
 
 .control

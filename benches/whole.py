@@ -79,7 +79,7 @@ set wr_vecnames
 set filetype=binary
 tran 1u {CAL_END} uic
 write calibration.raw
-wrdata calibration.txt v(ena) v(doned) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr) v(xcore.xrep.xu.tail)
+wrdata calibration.txt v(ena) v(doned) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr) v(xcore.xrep.xu1.tail)
 .endc
 .end
 """
@@ -167,7 +167,7 @@ def calibration_figures(setting):
     # The replica tail after the code step at the start of the second trial: its node
     # must have settled by the time the reset ends and the integration starts.
     step_at = az_end + 38 * PERIOD
-    tail = wave["v(xcore.xrep.xu.tail)"]
+    tail = wave["v(xcore.xrep.xu1.tail)"]
     settle = abs(np.interp(step_at + 3.9 * PERIOD, time, tail) - np.interp(step_at + 1.9 * PERIOD, time, tail))
     return {
         "cal_cycles": (done - enable) / PERIOD,
