@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""Phase margin of every feedback loop of the core, by double injection (Middlebrook)."""
+
+import re
+import resource
+from dataclasses import dataclass
+
+import numpy as np
+
+from filterbench import (CORE, BenchError, Setting, code_bits, fail, last_point, small_signal,
+                         with_state, STATE, run, static_controls, supplies)
+from measure import MeasureError, wrdata
+from smallsignal import MID_CODE, startup_deck
+
+SWEEP = "dec 20 10 1g"
+MOS_TERMINALS = ["d", "g", "s", "b"]
+
+
+@dataclass
+class Break:
+    cell: str
+    device: str
+    terminal: str
+    # forward: the moved terminal is the loop's input; return: it is the loop's output
+    side: str
+
+
+@dataclass
+class Loop:
+    name: str
+    title: str
+    instance: str
+    cut: Break
+    state: str
+
+
+# Every loop lies inside a leaf cell, so the cell is taken from the netlist that signoff hands
+# over and one terminal of one device is moved onto a node of its own (loop), joined to its
+# old node by a 0 V source, with a 0 A source on the return side. The core around the cells
+# is the real one, so every load stays in place.
+BUFFER = Break("buf_qfg", "xm2", "g", "forward")
+FOLLOWER = Break("bias", "xfc", "s", "return")
+REPLICA = Break("replica", "xu", "refn", "forward")
+PREAMPLIFIER = Break("strongarm", "xmas", "g", "forward")
+
+LOOPS = [
+    Loop("buf1", "buffer 1", "xcore.xv1.xb", BUFFER, "filter"),
+    Loop("buf2", "buffer 2", "xcore.xv2.xb", BUFFER, "filter"),
+    Loop("bias", "bias follower", "xcore.xbias", FOLLOWER, "filter"),
+    Loop("replica", "replica in auto-zero", "xcore.xrep", REPLICA, "autozero"),
+    Loop("comparator", "comparator preamplifier in auto-zero", "xcore.xcmp", PREAMPLIFIER, "autozero"),
+]
+
+# The buffers' inputs are held at AC ground by 1 F. The filter's own two-integrator loop runs
+# through each buffer's forward path and would otherwise put a crossing of its own near f0
+# into the buffers' loop gain. The loads on w1 and vout stay, and at DC the capacitors keep
+# the level that the power-up left.
+HOLDS = {"filter": ["xcore.z1", "xcore.z2"], "autozero": []}
+
+OP_NODES = {
+    "filter": ["vcm", "vout", "xcore.w1", "xcore.z1", "xcore.z2", "ibias", "xcore.vbn",
+               "xcore.vbnb", "xcore.vbp", "preset"],
+    "autozero": ["vcm", "xcore.cr", "xcore.xrep.xu.gn", "xcore.xcmp.vddc", "xcore.xcmp.outs",
+                 "xcore.xcmp.backs", "xcore.th"],
+}
+
+
+# netlist with the breaks
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def port_lists(lines):
+    ports = {}
+    for line in lines:
+        words = line.lower().split()
+        if words and words[0] == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word]
+    return ports
+
+
+def break_cell(lines, cut, ports):
+    """The lines with the break in every definition of the cell."""
+    out = []
+    inside = False
+    found = []
+    left = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1].lower() == cut.cell
+            found = []
+        elif inside and head == ".ends":
+            if len(found) != 1:
+                raise BenchError(f"{cut.cell} holds {len(found)} devices named {cut.device}, not one")
+            if cut.side == "forward":
+                forward, back = "loop", found[0]
+            else:
+                forward, back = found[0], "loop"
+            out += [f"vloop {forward} {back} dc 0 ac 0", f"iloop 0 {back} dc 0 ac 0"]
+            inside = False
+        elif inside and re.search(r"(?i)(^|\s)[vi]?loop(\s|$)", line):
+            raise BenchError(f"{cut.cell} already uses the name loop, vloop or iloop")
+        elif inside and head == cut.device:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop().lower()
+            if model.startswith("sg13_lv_"):
+                names = MOS_TERMINALS
+            elif model in ports:
+                names = ports[model]
+            else:
+                raise BenchError(f"the ports of {model} in {cut.cell} are unknown")
+            if len(names) != len(nodes) or cut.terminal not in names:
+                raise BenchError(f"{cut.device} in {cut.cell} has no terminal {cut.terminal}")
+            index = names.index(cut.terminal)
+            if left not in (None, nodes[index]):
+                raise BenchError(f"the definitions of {cut.cell} differ at {cut.device}")
+            left = nodes[index]
+            found.append(left)
+            words[1 + index] = "loop"
+            line = " ".join(words)
+        out.append(line)
+    if left is None:
+        raise BenchError(f"the netlist holds no {cut.cell}")
+    return out
+
+
+def loop_netlist(setting):
+    try:
+        lines = logical_lines(setting.netlist.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {setting.netlist}: {error}") from None
+    ports = port_lists(lines)
+    for cut in {loop.cut.cell: loop.cut for loop in LOOPS}.values():
+        lines = break_cell(lines, cut, ports)
+    path = setting.folder / "loops.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def injection(loop):
+    """Control lines of the two sweeps of one loop. The node that stays may be a port, whose
+    flat name is the parent's, so only the moved terminal's node is probed, and the other side
+    is found from the AC level of the voltage source."""
+    moved = f"v({loop.instance}.loop)"
+    if loop.cut.side == "forward":
+        back, forward = f"{moved} - injected", moved
+    else:
+        back, forward = moved, f"{moved} + injected"
+    lines = []
+    for source, kind, level in ((f"v.{loop.instance}.vloop", "voltage", 1),
+                                (f"i.{loop.instance}.iloop", "current", 0)):
+        lines.append(f"""alter {source} acmag=1
+ac {SWEEP}
+let injected = {level}
+let back = {back}
+let forward = {forward}
+let through = i(v.{loop.instance}.vloop)
+wrdata {loop.name}_{kind}.txt back forward through
+alter {source} acmag=0""")
+    return "\n".join(lines)
+
+
+# decks
+
+def autozero_controls(code):
+    """The auto-zero step of a calibration: az and cal_pwr high, rst, step and strobe low,
+    and the filter held in preset, as the FSM does from cal_en to cal_done."""
+    lines = ["* calibration in auto-zero, filter in preset"]
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
+    for name, level in (("az", "vdd"), ("cal_pwr", "vdd"), ("preset", "vdd"),
+                        ("rst", "0"), ("step", "0"), ("strobe", "0")):
+        lines.append(f"v{name} {name}s 0 {{{level}}}\nr{name} {name}s {name} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(setting, state, loops):
+    controls = static_controls(MID_CODE, "falling") if state == "filter" else autozero_controls(MID_CODE)
+    saved = [f"v({node})" for node in OP_NODES[state]]
+    for loop in loops:
+        saved += [f"v({loop.instance}.loop)", f"v.{loop.instance}.vloop#branch"]
+    holds = "".join(f"chold{index} {node} 0 1\n" for index, node in enumerate(HOLDS[state]))
+    return setting.preamble(f"loop gain, {state}") + supplies(setting, ramp=False) + f"""
+vin_src src 0 dc 0.6
+rsrc src vin 10k
+{controls}
+{CORE}
+{holds}
+{STATE}
+.option keepopinfo
+.control
+set wr_singlescale
+set wr_vecnames
+save {" ".join(saved)}
+OPTRAN
+{chr(10).join(injection(loop) for loop in loops)}
+setplot op1
+print {" ".join(f"v({node})" for node in OP_NODES[state])}
+.endc
+.end
+"""
+
+
+# loop gain and margin
+
+def loop_gain(folder, loop):
+    voltage = wrdata.read(folder / f"{loop.name}_voltage.txt", "ac")
+    current = wrdata.read(folder / f"{loop.name}_current.txt", "ac")
+    for data in (voltage, current):
+        if data.names != ["back", "forward", "through"]:
+            raise BenchError(f"{data.path} holds {data.names}, not back, forward and through")
+    if not np.array_equal(voltage.scale, current.scale):
+        raise BenchError(f"the two sweeps of {loop.title} differ in frequency")
+    back, forward, _ = voltage.vectors
+    if np.any(forward == 0):
+        raise BenchError(f"the voltage injection of {loop.title} reached nothing")
+    tv = -back / forward
+    # 1 A goes into the return side, and the source carries the forward side's share.
+    into_forward = -current.vectors[2]
+    if np.any(into_forward == 0):
+        raise BenchError(f"the current injection of {loop.title} reached nothing")
+    ti = (1 - into_forward) / into_forward
+    return voltage.scale, (tv * ti - 1) / (tv + ti + 2)
+
+
+def crossings(frequency, gain):
+    """Frequency and phase margin of every crossing of 0 dB, and whether it falls."""
+    level = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    above = level > 0
+    found = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        share = level[index] / (level[index] - level[index + 1])
+        log_f = np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        found.append((10 ** log_f, 180 - abs((angle + 180) % 360 - 180), bool(above[index])))
+    return found
+
+
+def main():
+    setting = Setting()
+    setting.netlist = loop_netlist(setting)
+
+    run(setting, "startup", startup_deck(setting))
+    start = setting.folder / "startup.raw"
+    nodes = {name for name, _ in last_point(start)[0]}
+    for node in sum(HOLDS.values(), []):
+        if f"v({node})" not in nodes:
+            raise BenchError(f"the core has no node {node} to hold")
+    for state in ("filter", "autozero"):
+        loops = [loop for loop in LOOPS if loop.state == state]
+        log = small_signal(setting, state, with_state(loop_deck(setting, state, loops), start))
+        point = dict(re.findall(r"(?m)^v\((\S+)\)\s*=\s*(\S+)", log))
+        missing = [node for node in OP_NODES[state] if node not in point]
+        if missing:
+            raise BenchError(f"the {state} log has no operating point of {', '.join(missing)}")
+        print(f"operating point, {state}: " +
+              ", ".join(f"{node} {float(point[node]):.4f} V" for node in OP_NODES[state]))
+
+    margins = {}
+    failures = []
+    for loop in LOOPS:
+        frequency, gain = loop_gain(setting.folder, loop)
+        level = 20 * np.log10(np.abs(gain))
+        found = crossings(frequency, gain)
+        # A loop that never crosses 0 dB has no phase margin, and one still above 0 dB at the
+        # end of the sweep has a crossing that was not seen. Both fail the bench.
+        if not found:
+            failures.append(f"the loop gain of the {loop.title} never reaches 0 dB")
+            print(f"{loop.title}: {failures[-1]}, so it has no phase margin")
+            print(f"peak_{loop.name}_db = {level.max():.4g}")
+            continue
+        if level[-1] > 0:
+            failures.append(f"the loop gain of the {loop.title} is still {level[-1]:.3g} dB "
+                            f"at {frequency[-1]:.4g} Hz, the end of the sweep")
+            print(f"{loop.title}: {failures[-1]}")
+            continue
+        margins[loop.name] = min(pm for _, pm, _ in found)
+        print(f"{loop.title} has {level[0]:.1f} dB of loop gain at {frequency[0]:.3g} Hz and crosses 0 dB at " +
+              " and ".join(f"{f:.4g} Hz with {pm:.1f} deg" for f, pm, _ in found))
+        print(f"pm_{loop.name}_deg = {margins[loop.name]:.4g}")
+        print(f"ugf_{loop.name}_hz = {[f for f, _, falling in found if falling][-1]:.4g}")
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the simulations: {used.ru_utime + used.ru_stime:.0f} s")
+    if failures:
+        raise BenchError("; ".join(failures))
+    print(f"pm_deg = {min(margins.values()):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        fail(str(error))
