@@ -1,5 +1,6 @@
 * Quasi-floating-gate transconductor unit, folded cascode
 * as=ad=0 lets the kit model compute junction areas and perimeters.
+* No estimated wiring here, because the drawn unit is simulated from its extracted netlist.
 .subckt ota_qfg inp inn refp refn out vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss fixed=47
 
 * preset entry
@@ -41,13 +42,4 @@ xm6 out x z vss sg13_lv_nmos w=4u l=1u
 xm3 y y vss vss sg13_lv_nmos w=0.3u l=30u
 xm4 z y vss vss sg13_lv_nmos w=0.3u l=30u
 
-* estimated wiring and bottom-plate loads
-xw1 gp vss cparasitic c=3f
-xw2 gn vss cparasitic c=3f
-xw3 inp vss cparasitic c=3f
-xw4 inn vss cparasitic c=3f
-xw5 tail vss cparasitic c=5f
-xw6 f1 vss cparasitic c=2f
-xw7 f2 vss cparasitic c=2f
-xw8 out vss cparasitic c=3f
 .ends ota_qfg

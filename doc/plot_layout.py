@@ -14,7 +14,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-WIDTH = 800
+LONGEST_SIDE = 800
 HIDDEN = {(129, 0)}
 
 
@@ -60,10 +60,11 @@ def main():
             node.visible = False
     view.zoom_fit()
     box = top[0].dbbox()
-    height = round(WIDTH * box.height() / box.width())
+    scale = LONGEST_SIDE / max(box.width(), box.height())
+    width, height = round(scale * box.width()), round(scale * box.height())
     out = ROOT / "doc" / "img" / f"{block}_layout.png"
     out.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(out), WIDTH, height)
+    view.save_image(str(out), width, height)
     print(f"{out.relative_to(ROOT)}: {out.stat().st_size} bytes")
 
 
