@@ -198,7 +198,7 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 
 
 
-def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u")):
+def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u")):
     """Run a deck whose .control starts with OPTRAN. The operating point is the end of a
     fixed-step transient from the previous state, and such a run can stop on a step that
     does not converge, so a few other steps are tried, in this order.

@@ -19,7 +19,8 @@ MOS_TERMINALS = ["d", "g", "s", "b"]
 @dataclass
 class Break:
     cell: str
-    device: str
+    # one device, or several whose terminals share the net that the break cuts
+    devices: tuple
     terminal: str
     # forward: the moved terminal is the loop's input; return: it is the loop's output
     side: str
@@ -38,10 +39,12 @@ class Loop:
 # over and one terminal of one device is moved onto a node of its own (loop), joined to its
 # old node by a 0 V source, with a 0 A source on the return side. The core around the cells
 # is the real one, so every load stays in place.
-BUFFER = Break("buf_qfg", "xm2", "g", "forward")
-FOLLOWER = Break("bias", "xfc", "s", "return")
-REPLICA = Break("replica", "xu", "refn", "forward")
-PREAMPLIFIER = Break("strongarm", "xmas", "g", "forward")
+# The bias loop is cut at the gates of the diode stack, because the capacitor across the
+# follower gives the loop a second path from ibias to vbn.
+BUFFER = Break("buf_qfg", ("xm2",), "g", "forward")
+FOLLOWER = Break("bias", ("xda", "xdb", "xdc"), "g", "forward")
+REPLICA = Break("replica", ("xu1", "xu2"), "refn", "forward")
+PREAMPLIFIER = Break("strongarm", ("xmas",), "g", "forward")
 
 LOOPS = [
     Loop("buf1", "buffer 1", "xcore.xv1.xb", BUFFER, "filter"),
@@ -60,7 +63,7 @@ HOLDS = {"filter": ["xcore.z1", "xcore.z2"], "autozero": []}
 OP_NODES = {
     "filter": ["vcm", "vout", "xcore.w1", "xcore.z1", "xcore.z2", "ibias", "xcore.vbn",
                "xcore.vbnb", "xcore.vbp", "preset"],
-    "autozero": ["vcm", "xcore.cr", "xcore.xrep.xu.gn", "xcore.xcmp.vddc", "xcore.xcmp.outs",
+    "autozero": ["vcm", "xcore.cr", "xcore.xrep.xu1.gn", "xcore.xcmp.vddc", "xcore.xcmp.outs",
                  "xcore.xcmp.backs", "xcore.th"],
 }
 
@@ -99,8 +102,8 @@ def break_cell(lines, cut, ports):
             inside = words[1].lower() == cut.cell
             found = []
         elif inside and head == ".ends":
-            if len(found) != 1:
-                raise BenchError(f"{cut.cell} holds {len(found)} devices named {cut.device}, not one")
+            if len(found) != len(cut.devices):
+                raise BenchError(f"{cut.cell} holds {len(found)} of the devices {', '.join(cut.devices)}")
             if cut.side == "forward":
                 forward, back = "loop", found[0]
             else:
@@ -109,7 +112,7 @@ def break_cell(lines, cut, ports):
             inside = False
         elif inside and re.search(r"(?i)(^|\s)[vi]?loop(\s|$)", line):
             raise BenchError(f"{cut.cell} already uses the name loop, vloop or iloop")
-        elif inside and head == cut.device:
+        elif inside and head in cut.devices:
             nodes = [word for word in words[1:] if "=" not in word]
             model = nodes.pop().lower()
             if model.startswith("sg13_lv_"):
@@ -119,10 +122,10 @@ def break_cell(lines, cut, ports):
             else:
                 raise BenchError(f"the ports of {model} in {cut.cell} are unknown")
             if len(names) != len(nodes) or cut.terminal not in names:
-                raise BenchError(f"{cut.device} in {cut.cell} has no terminal {cut.terminal}")
+                raise BenchError(f"{head} in {cut.cell} has no terminal {cut.terminal}")
             index = names.index(cut.terminal)
             if left not in (None, nodes[index]):
-                raise BenchError(f"the definitions of {cut.cell} differ at {cut.device}")
+                raise BenchError(f"the devices {', '.join(cut.devices)} of {cut.cell} do not share one net")
             left = nodes[index]
             found.append(left)
             words[1 + index] = "loop"

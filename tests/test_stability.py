@@ -59,14 +59,14 @@ set wr_vecnames
     return loop_gain(folder, loop)
 
 
-@pytest.mark.parametrize("cut", [Break("amp", "xs", "in", "forward"), Break("amp", "xs", "out", "return")])
+@pytest.mark.parametrize("cut", [Break("amp", ("xs",), "in", "forward"), Break("amp", ("xs",), "out", "return")])
 def test_double_injection_matches_the_loop(tmp_path, cut):
     frequency, gain = simulate(tmp_path, cut)
     assert np.max(np.abs(gain / expected(frequency) - 1)) < 1e-3
 
 
 def test_phase_margin_of_the_toy(tmp_path):
-    frequency, gain = simulate(tmp_path, Break("amp", "xs", "in", "forward"))
+    frequency, gain = simulate(tmp_path, Break("amp", ("xs",), "in", "forward"))
     fine = np.geomspace(10, 1e9, 200001)
     exact = expected(fine)
     index = np.flatnonzero(np.abs(exact) < 1)[0]
@@ -88,16 +88,16 @@ def test_no_crossing():
 def test_missing_device():
     lines = logical_lines(TOY)
     with pytest.raises(BenchError, match="0 devices named xq"):
-        break_cell(lines, Break("amp", "xq", "in", "forward"), port_lists(lines))
+        break_cell(lines, Break("amp", ("xq",), "in", "forward"), port_lists(lines))
 
 
 def test_unknown_terminal():
     lines = logical_lines(TOY)
     with pytest.raises(BenchError, match="no terminal gate"):
-        break_cell(lines, Break("amp", "xs", "gate", "forward"), port_lists(lines))
+        break_cell(lines, Break("amp", ("xs",), "gate", "forward"), port_lists(lines))
 
 
 def test_missing_cell():
     lines = logical_lines(TOY)
     with pytest.raises(BenchError, match="no buf_qfg"):
-        break_cell(lines, Break("buf_qfg", "xm2", "g", "forward"), port_lists(lines))
+        break_cell(lines, Break("buf_qfg", ("xm2",), "g", "forward"), port_lists(lines))
