@@ -30,7 +30,7 @@ xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9
 * near 80 and two poles below 30 kHz, the 25 pF vbn line and the ibias node, which left it
 * 18 to 36 degrees of margin. Above a few kHz this capacitor couples vbn to ibias directly,
 * so the stack works as a plain diode on a third of its own gm and ibias becomes the one pole.
-xcc ibias vbn cap_cmim w=81.6u l=81.6u $ 10 pF, about 40% of the line
+xkc ibias vbn cap_cmim w=81.6u l=81.6u $ 10 pF, about 40% of the line
 
 * line decoupling
 xkp vbp vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so the line starts low after a supply ramp: its diode pulls up fast, its sink pulls down at only 17 nA

@@ -53,8 +53,16 @@ def analyse(time, source, output, freq, start, harmonics=9):
         raise MeasureError("the source, the output or its harmonics are exactly zero")
     return {
         "thd_dbc": 20 * math.log10(distortion / fundamental),
+        "hd2_dbc": _dbc(output_amplitudes[1], fundamental),
+        "hd3_dbc": _dbc(output_amplitudes[2], fundamental),
         "tone_gain_db": 20 * math.log10(fundamental / source_amplitude),
+        "offset_mv": 1e3 * float(np.mean(np.interp(grid, time, output) - np.interp(grid, time, source))),
     }
+
+
+def _dbc(harmonic, fundamental):
+    # an exactly zero harmonic has no level in dB; the floor stands for it
+    return 20 * math.log10(max(harmonic / fundamental, 1e-15))
 
 
 def _amplitudes(samples, bins):

@@ -70,6 +70,11 @@ def test_known_harmonics_and_gain(harmonics):
     figures = analyse(time, *waveforms(time), FREQ, START, harmonics)
     assert figures["thd_dbc"] == pytest.approx(expected_thd(harmonics), abs=0.2)
     assert figures["tone_gain_db"] == pytest.approx(GAIN_DB, abs=0.01)
+    assert figures["hd2_dbc"] == pytest.approx(HARMONICS[2][0], abs=0.05)
+    assert figures["hd3_dbc"] == pytest.approx(HARMONICS[3][0], abs=0.05)
+
+    # output DC 0.55 V against the source's 0.6 V
+    assert figures["offset_mv"] == pytest.approx(-50, abs=0.01)
 
 
 def test_rlc_deck():
@@ -88,13 +93,13 @@ def test_rlc_deck():
     assert figures["tone_gain_db"] == pytest.approx(20 * math.log10(gain(FREQ)), abs=0.01)
 
 
-def test_cli_prints_both_figures(tmp_path):
+def test_cli_prints_every_figure(tmp_path):
     time = uneven_time(START + 3 / FREQ)
     path = write_tran(tmp_path / "tone.txt", time, *waveforms(time))
     result = run_cli(path, "--freq", "2000", "--start", "5e-4")
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["thd_dbc", "tone_gain_db"]
+    assert list(figures) == ["thd_dbc", "hd2_dbc", "hd3_dbc", "tone_gain_db", "offset_mv"]
     assert float(figures["thd_dbc"]) == pytest.approx(expected_thd(9), abs=0.2)
     assert float(figures["tone_gain_db"]) == pytest.approx(GAIN_DB, abs=0.01)
 
