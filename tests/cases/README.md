@@ -1,12 +1,15 @@
 # Test inputs
 
-The text files here are generated, and ngspice writes them when a deck in this folder runs
-in it (`cd tests/cases && ngspice -b rlc_lowpass.sp`, and the same for `rc_layouts.sp`).
+The files here are generated, and ngspice writes them when a deck in this folder runs
+in it (`cd tests/cases && ngspice -b rlc_lowpass.sp`, and the same for `rc_layouts.sp` and
+`rc_step.sp`).
 
 | file | written by | used for |
 |---|---|---|
 | rlc_lowpass_ac.txt | rlc_lowpass.sp | a known second-order response behind an AC coupling |
 | rlc_lowpass_tone.txt | rlc_lowpass.sp | a 2 kHz tone with harmonics of known size |
 | rc_ac_no_names.txt, rc_ac_real_vector.txt, rc_ac_repeated_scale.txt, rc_tran_repeated_scale.txt | rc_layouts.sp | layouts of wrdata that the reader must refuse |
+| rc_step.raw | rc_step.sp | a binary raw file of an RC step with a known answer |
+| rc_ac.raw, rc_ac_ascii.raw | rc_step.sp | raw files that the raw reader must refuse (complex, ASCII) |
 
 The damaged inputs (cut, garbled, reordered) are made from these inside the tests.
