@@ -15,10 +15,12 @@ xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
 xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ follower load, about 20 nA: fast enough to settle the 20 pF line 20 us after a supply ramp
 
 * folding source and cascode line, 17 nA per 0.3 um finger
-xca ca vbn vss vss sg13_lv_nmos w=11.4u l=10u ng=38 $ stack of three, 17 nA copy
-xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
-xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
-xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ long, so every folding source on vbp runs at gm/Id 9
+* Four fingers carry 68 nA, so the line comes back from the overshoot of a supply ramp
+* within about 15 us and the replica's folds are biased before the first trial.
+xca ca vbn vss vss sg13_lv_nmos w=45.6u l=10u ng=152 $ stack of three, 68 nA copy
+xcb cb vbn ca vss sg13_lv_nmos w=45.6u l=10u ng=152
+xcc vbp vbn cb vss sg13_lv_nmos w=45.6u l=10u ng=152
+xdp vbp vbp vdd vdd sg13_lv_pmos w=1.2u l=40u ng=4 $ long, so every folding source on vbp runs at gm/Id 9
 
 * buffer tail line, 200 nA/sq
 xcp vbnb vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ 17 nA copy
@@ -33,6 +35,6 @@ xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9
 xkc ibias vbn cap_cmim w=81.6u l=81.6u $ 10 pF, about 40% of the line
 
 * line decoupling
-xkp vbp vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so the line starts low after a supply ramp: its diode pulls up fast, its sink pulls down at only 17 nA
+xkp vbp vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so the line starts low after a supply ramp: its diode pulls up fast, its sink pulls down at 68 nA
 xkb vbnb vss cap_cmim w=25.8u l=25.8u $ 1 pF
 .ends bias
