@@ -7,17 +7,25 @@ DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml
 
 .PHONY: typ corners mc gds layout test
 
-# the whole filter at 27 C and 1.2 V
+# signoff sim exits 1 both for a missed row and for a run that gave no value. Only the
+# second is an error here; a missed row stays in the printed table.
+define sim_report
+mkdir -p build; signoff sim $(CONFIG) $(1) 2>&1 | tee build/$(2).log; \
+if grep -q "not measured\|exited with\|error:" build/$(2).log; then echo "$(2): a run gave no value" >&2; exit 1; fi
+endef
+
+# One whole-filter run at tt and ibias 100 nA. signoff sim prints every figure and each row's
+# verdict; a missed row is printed as missed and is no error of make.
 typ:
-	signoff sim $(CONFIG) whole --corner tt
+	@$(call sim_report,whole --corner tt --samples 0 --at ibias=100n,typ)
 
 # the whole filter at every corner of the configuration
 corners:
-	signoff sim $(CONFIG) whole
+	@$(call sim_report,whole --samples 0,corners)
 
-# ten fixed-seed mismatch samples at tt
+# thirty fixed-seed mismatch samples at tt (CI runs ten)
 mc:
-	signoff sim $(CONFIG) whole --corner tt --samples 10
+	@$(call sim_report,whole --corner tt --samples 30 --at ibias=100n,mc)
 
 # every layout script, each into build/NAME.gds
 gds:

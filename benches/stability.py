@@ -261,7 +261,11 @@ def main():
             raise BenchError(f"the core has no node {node} to hold")
     for state in ("filter", "autozero"):
         loops = [loop for loop in LOOPS if loop.state == state]
-        log = small_signal(setting, state, with_state(loop_deck(setting, state, loops), start))
+        # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual
+        # steps in between, so it tries 1 us first instead of after four failures.
+        steps = ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u") if state == "autozero" else None
+        deck = with_state(loop_deck(setting, state, loops), start)
+        log = small_signal(setting, state, deck, steps) if steps else small_signal(setting, state, deck)
         point = dict(re.findall(r"(?m)^v\((\S+)\)\s*=\s*(\S+)", log))
         missing = [node for node in OP_NODES[state] if node not in point]
         if missing:

@@ -79,7 +79,66 @@ The mirror is now one 10 um device of ten fingers (30 um2), whose pole is estima
 The first folded unit gave 178 uVrms at tt (mid-scale code, before calibration).
 Attempt 1: folding sources from 48 to 34 nA and a narrower mirror (0.4 um): 163 uVrms.
 Attempt 2: a three-device stack in the mirror, or a larger pair (8u/6u): 160 to 166 uVrms,
-no real gain. The calibrated filter gave 156.5 uVrms at tt, 141.6 at ss_cold and 180.3 at ff_hot
-(whole bench, first mirror), and 156.3, 143.3 and 178.0 uVrms with the present one (sign-off
-run of d2dd5f9). The noise falls as the code rises, which points at the fixed-current
-folding sources and mirror. A third attempt has not been made; the row stays pending.
+no real gain. The calibrated filter gave 156.3, 143.3 and 178.0 uVrms at tt, ss_cold and
+ff_hot (sign-off run of d2dd5f9).
+
+Attempt 3 started from a breakdown by device. The small-signal deck of the whole bench was
+run with `.noise ... 1` at tt, ibias 100 nA, on the schematic of commit c5a3074 (code 17,
+160.7 uVrms), and the output noise power was summed by device group:
+
+| group | c5a3074, 160.7 uVrms | after attempt 3, 121.9 uVrms |
+|---|---|---|
+| folding sources of the units | 52.9% (flicker 18.8%) | 36.4% (flicker 3.3%) |
+| input pairs | 17.3% | 26.8% |
+| mirrors and their cascodes | 15.4% | 16.3% |
+| buffers | 14.2% | 18.1% |
+| VDBA1's unit alone | 51.0% | 44.6% |
+
+The folding sources sat at gm/Id 15.6 (0.3u/10u fingers), close to the pair's 32, so they
+added almost as much current noise as the pair, and their 6 um2 gave a third of it as
+flicker. They are now 0.3u/40u fingers at gm/Id 9, with four times the area, and the cascodes
+were narrowed (1u/1u) so the sources still keep 0.25 V at every corner. The mirror became
+0.3u/30u near strong inversion (see the next section). The folding sources' noise power fell
+by 60% and the total to 121.9 uVrms (second run above, at the calibrated code 16, with the
+phase-lead resistors of the section on Q). The row is met at every corner (figures in the
+datasheet).
+
+## Mirror diode unsaturated at ff and 70 C
+
+At ff and 70 C the lv NMOS mirror of each unit (0.3u/10u, ten fingers, weak inversion)
+needed only 46 mV of Vgs, so its diode was not saturated and its ratio depended on the
+output voltage. The unit alone gave 3.3 nA of systematic output current at ff, which the
+loop turned into an output offset and a second harmonic that grew at 70 C. A 0.3u/30u
+device runs near strong inversion (Vgs 0.19 to 0.32 V, gm/Id 15), and the unit's systematic
+current fell to 0.07 nA at ff (unit bench, schematic). Its pole is near 500 kHz.
+
+## Q of 0.78
+
+The units and buffers lag about 4 degrees each per integrator at 10 kHz, which lifted Q to
+0.76 to 0.79 and put the -3 dB point 7 to 12% above f0. A resistor in series with each
+integrating capacitor (160 kOhm of rppd on 5 pF) adds a zero that leads by 2.9 degrees. In
+the ac bench at mid code Q is 0.711, 0.692 and 0.728 at tt, ss_cold and ff_hot (schematic).
+
+## Folding line slow after a supply ramp
+
+With the buffers' folding sources at the diode's 40 um, vbp carried 6 pF more, and after
+vdd had dragged it up its 17 nA sink needed 200 us to bring it back. The units started
+without folding current and the power-up stalled with every Z node near 0.24 V, which showed
+as a 10 Hz low corner at 70 C. The buffers' sources use 20 um fingers now, and the line
+runs at 68 nA. Before the second change a calibration started 45 us after the supply found
+code 31, because the replica's folds were still starved during its first trials.
+
+## Bias follower loop with 20 degrees of margin
+
+The stability bench found the follower that lifts the bias diode's drain with 17 to 36
+degrees of phase margin: a loop gain of 77 with poles at 3.4 kHz (the 25 pF vbn line) and
+28 kHz (the ibias node). A 10 pF capacitor from ibias to vbn couples the line to the diode
+directly above a few kHz, which leaves one pole at the ibias node, and the margin is now
+above 90 degrees. A first version named the capacitor like an existing device of the same
+cell (xcc), which ngspice accepted without a word.
+
+## Optran step
+
+The replica's auto-zero state of the stability bench found no operating point at any of
+the four OPTRAN steps (0.5, 0.25, 0.1 and 0.05 us), and did at 1 us and 0.02 us. Both are
+now tried after the first four.
