@@ -28,8 +28,8 @@ xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 1 mV drop at the units' 0.
 * Two units in parallel on half the step average their gm error, which calibration cannot
 * remove, down by the square root of two. az presets every gate, and the N gates' reference
 * is the output, so auto-zero closes both units as one follower and stores their net offset.
-xu1 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
-xu2 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss ota_qfg fixed=46
+xu1 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
+xu2 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
 
 * step: plate from vrefl to t1
 xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ tens of kOhm on, against 1 pF and a 4 us reset
@@ -39,5 +39,4 @@ xsb plate stepo t1 vss sg13_lv_nmos w=0.3u l=0.13u
 xsr out torefl vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ minimum, so the charge it leaves on CR is 0.1% of the ramp; its source sits 0.45 V above its off gate
 xsc out tovcm vcm vss sg13_lv_nmos w=0.3u l=0.13u
 
-xw1 plate vss cparasitic c=3f
 .ends replica
