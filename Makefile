@@ -3,7 +3,7 @@ CONFIG := signoff/mellow_quad.toml
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
-DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml
+DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/buffers.toml
 
 .PHONY: typ corners mc gds layout test
 

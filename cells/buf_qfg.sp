@@ -2,6 +2,7 @@
 * Each gate sees its signal through Cs alone, so the loop gain keeps a = 0.8 and no
 * attenuation is wasted: a follower's pair only ever sees the small error voltage.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
+* No estimated wiring here, because both drawn scales are simulated from their extracted netlists.
 .subckt buf_qfg in out vbnb vbp code0 code1 code2 code3 code4 preset vdd vss scale=1
 
 * preset entry
@@ -39,12 +40,4 @@ xm3 y y vss vss sg13_lv_nmos w={2e-6*scale} l=10u $ long for output resistance; 
 xm6 out x z vss sg13_lv_nmos w={8e-6*scale} l=1u ng={ceil(0.8*scale)}
 xm4 z y vss vss sg13_lv_nmos w={2e-6*scale} l=10u
 
-* estimated wiring and bottom-plate loads
-xw1 gi vss cparasitic c=3f
-xw2 gf vss cparasitic c=3f
-xw3 in vss cparasitic c=3f
-xw4 tail vss cparasitic c=5f
-xw5 f1 vss cparasitic c=3f
-xw6 f2 vss cparasitic c=3f
-xw7 out vss cparasitic c=5f
 .ends buf_qfg

@@ -2,5 +2,5 @@
 .subckt vdba1 p n z w vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss
 * p is the filter input, AC coupled to vcm; n is the filter output
 xu1 p n vcm n z vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg
-xb z w vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg scale=1
+xb z w vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x1
 .ends vdba1

@@ -4,5 +4,5 @@
 xu1 p n p n z vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg
 xu2 p n p n z vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg
 * buffer 2 drives 2 pF, four gates and its own feedback gate
-xb z w vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg scale=3
+xb z w vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x3
 .ends vdba2
