@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml
 
-.PHONY: typ corners mc gds layout test
+.PHONY: typ corners mc gds merged layout test
 
 # signoff sim exits 1 both for a missed row and for a run that gave no value. Only the
 # second is an error here; a missed row stays in the printed table.
@@ -35,8 +35,16 @@ gds:
 			klayout -zz -r $$script -rd out=build/$$(basename $$script .py).gds || exit 1; \
 	done
 
+# Magic's netlists of the drawn transistor blocks, with their parallel fingers merged
+MERGED := ota_qfg replica_unit replica buf_qfg_x1 buf_qfg_x3
+merged: gds
+	signoff extract $(CONFIG) $(MERGED)
+	for cell in $(MERGED); do \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # the drawn blocks, then DRC, LVS and each block's own row on its extracted netlist
-layout: gds
+layout: merged
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
 
 # script tests, the drawn blocks, then the whole sign-off

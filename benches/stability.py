@@ -3,7 +3,7 @@
 
 import re
 import resource
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -19,11 +19,14 @@ MOS_TERMINALS = ["d", "g", "s", "b"]
 @dataclass
 class Break:
     cell: str
-    # one device, or several whose terminals share the net that the break cuts
+    # devices by name, or else every MOS of the model whose first terminal is on net
     devices: tuple
-    terminal: str
+    terminals: tuple
     # forward: the moved terminal is the loop's input; return: it is the loop's output
     side: str
+    net: str = ""
+    model: str = ""
+    length: str = ""
 
 
 @dataclass
@@ -31,8 +34,11 @@ class Loop:
     name: str
     title: str
     instance: str
-    cut: Break
+    # (path below instance, break) in order of preference: a drawn cell is flat and has
+    # lost its device names, its schematic has them one level further down
+    cuts: tuple
     state: str
+    cut: Break = None
 
 
 # Every loop lies inside a leaf cell, so the cell is taken from the netlist that signoff hands
@@ -41,17 +47,22 @@ class Loop:
 # is the real one, so every load stays in place.
 # The bias loop is cut at the gates of the diode stack, because the capacitor across the
 # follower gives the loop a second path from ibias to vbn.
-BUFFER = Break("buf_qfg", ("xm2",), "g", "forward")
-FOLLOWER = Break("bias", ("xda", "xdb", "xdc"), "g", "forward")
-REPLICA = Break("replica", ("xu1", "xu2"), "refn", "forward")
-PREAMPLIFIER = Break("strongarm", ("xmas",), "g", "forward")
+# A drawn buffer is cut at the gates on its feedback node, a drawn replica at the two
+# N-gate pseudo-resistors, whose source and well sit on the output.
+BUFFER = Break("buf_qfg", ("xm2",), ("g",), "forward")
+BUFFER_X1 = Break("buf_qfg_x1", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
+BUFFER_X3 = Break("buf_qfg_x3", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
+FOLLOWER = Break("bias", ("xda", "xdb", "xdc"), ("g",), "forward")
+REPLICA = Break("replica", ("xu1", "xu2"), ("refn",), "forward")
+REPLICA_DRAWN = Break("replica", (), ("s", "b"), "forward", net="out", model="sg13_lv_pmos", length="0.3u")
+PREAMPLIFIER = Break("strongarm", ("xmas",), ("g",), "forward")
 
 LOOPS = [
-    Loop("buf1", "buffer 1", "xcore.xv1.xb", BUFFER, "filter"),
-    Loop("buf2", "buffer 2", "xcore.xv2.xb", BUFFER, "filter"),
-    Loop("bias", "bias follower", "xcore.xbias", FOLLOWER, "filter"),
-    Loop("replica", "replica in auto-zero", "xcore.xrep", REPLICA, "autozero"),
-    Loop("comparator", "comparator preamplifier in auto-zero", "xcore.xcmp", PREAMPLIFIER, "autozero"),
+    Loop("buf1", "buffer 1", "xcore.xv1.xb", (("", BUFFER_X1), (".xb", BUFFER)), "filter"),
+    Loop("buf2", "buffer 2", "xcore.xv2.xb", (("", BUFFER_X3), (".xb", BUFFER)), "filter"),
+    Loop("bias", "bias follower", "xcore.xbias", (("", FOLLOWER),), "filter"),
+    Loop("replica", "replica in auto-zero", "xcore.xrep", (("", REPLICA_DRAWN), ("", REPLICA)), "autozero"),
+    Loop("comparator", "comparator preamplifier in auto-zero", "xcore.xcmp", (("", PREAMPLIFIER),), "autozero"),
 ]
 
 # The buffers' inputs are held at AC ground by 1 F. The filter's own two-integrator loop runs
@@ -63,7 +74,7 @@ HOLDS = {"filter": ["xcore.z1", "xcore.z2"], "autozero": []}
 OP_NODES = {
     "filter": ["vcm", "vout", "xcore.w1", "xcore.z1", "xcore.z2", "ibias", "xcore.vbn",
                "xcore.vbnb", "xcore.vbp", "preset"],
-    "autozero": ["vcm", "xcore.cr", "xcore.xrep.xu1.gn", "xcore.xcmp.vddc", "xcore.xcmp.outs",
+    "autozero": ["vcm", "xcore.cr", "xcore.xcmp.vddc", "xcore.xcmp.outs",
                  "xcore.xcmp.backs", "xcore.th"],
 }
 
@@ -89,12 +100,27 @@ def port_lists(lines):
     return ports
 
 
+def selected(cut, head, words, nodes, model):
+    if cut.devices:
+        return head in cut.devices
+    if model != cut.model or len(nodes) != len(MOS_TERMINALS):
+        return False
+    # an extraction may write either end of a MOS first
+    if "s" in cut.terminals and nodes[2] != cut.net and nodes[0] == cut.net:
+        words[1], words[3] = words[3], words[1]
+        nodes[0], nodes[2] = nodes[2], nodes[0]
+    if nodes[MOS_TERMINALS.index(cut.terminals[0])] != cut.net:
+        return False
+    return not cut.length or f"l={cut.length}" in [word.lower() for word in words]
+
+
 def break_cell(lines, cut, ports):
     """The lines with the break in every definition of the cell."""
     out = []
     inside = False
     found = []
     left = None
+    wanted = ", ".join(cut.devices) or f"{cut.model} on {cut.net}"
     for line in lines:
         words = line.split()
         head = words[0].lower() if words else ""
@@ -102,8 +128,8 @@ def break_cell(lines, cut, ports):
             inside = words[1].lower() == cut.cell
             found = []
         elif inside and head == ".ends":
-            if len(found) != len(cut.devices):
-                raise BenchError(f"{cut.cell} holds {len(found)} of the devices {', '.join(cut.devices)}")
+            if not found or (cut.devices and len(found) != len(cut.devices)):
+                raise BenchError(f"{cut.cell} holds {len(found)} of the devices {wanted}")
             if cut.side == "forward":
                 forward, back = "loop", found[0]
             else:
@@ -112,24 +138,28 @@ def break_cell(lines, cut, ports):
             inside = False
         elif inside and re.search(r"(?i)(^|\s)[vi]?loop(\s|$)", line):
             raise BenchError(f"{cut.cell} already uses the name loop, vloop or iloop")
-        elif inside and head in cut.devices:
+        elif inside and words and not head.startswith((".", "*")):
             nodes = [word for word in words[1:] if "=" not in word]
-            model = nodes.pop().lower()
+            model = nodes.pop().lower() if nodes else ""
             if model.startswith("sg13_lv_"):
                 names = MOS_TERMINALS
             elif model in ports:
                 names = ports[model]
-            else:
+            elif head in cut.devices:
                 raise BenchError(f"the ports of {model} in {cut.cell} are unknown")
-            if len(names) != len(nodes) or cut.terminal not in names:
-                raise BenchError(f"{head} in {cut.cell} has no terminal {cut.terminal}")
-            index = names.index(cut.terminal)
-            if left not in (None, nodes[index]):
-                raise BenchError(f"the devices {', '.join(cut.devices)} of {cut.cell} do not share one net")
-            left = nodes[index]
-            found.append(left)
-            words[1 + index] = "loop"
-            line = " ".join(words)
+            else:
+                names = []
+            if names and selected(cut, head, words, nodes, model):
+                if len(names) != len(nodes) or any(t not in names for t in cut.terminals):
+                    raise BenchError(f"{head} in {cut.cell} has no terminal {', '.join(cut.terminals)}")
+                for terminal in cut.terminals:
+                    index = names.index(terminal)
+                    if left not in (None, nodes[index]):
+                        raise BenchError(f"the devices {wanted} of {cut.cell} do not share one net")
+                    left = nodes[index]
+                    words[1 + index] = "loop"
+                found.append(left)
+                line = " ".join(words)
         out.append(line)
     if left is None:
         raise BenchError(f"the netlist holds no {cut.cell}")
@@ -142,11 +172,28 @@ def loop_netlist(setting):
     except OSError as error:
         raise BenchError(f"cannot read {setting.netlist}: {error}") from None
     ports = port_lists(lines)
-    for cut in {loop.cut.cell: loop.cut for loop in LOOPS}.values():
-        lines = break_cell(lines, cut, ports)
+    loops, done = [], {}
+    for loop in LOOPS:
+        errors = []
+        for suffix, cut in loop.cuts:
+            if cut.cell in done:
+                if done[cut.cell] == cut:
+                    break
+                errors.append(f"{cut.cell} is cut already")
+                continue
+            try:
+                lines = break_cell(lines, cut, ports)
+            except BenchError as error:
+                errors.append(str(error))
+                continue
+            done[cut.cell] = cut
+            break
+        else:
+            raise BenchError(f"no cut of the {loop.title} fits the netlist: " + "; ".join(errors))
+        loops.append(replace(loop, instance=loop.instance + suffix, cut=cut))
     path = setting.folder / "loops.spice"
     path.write_text("\n".join(lines) + "\n")
-    return path
+    return path, loops
 
 
 def injection(loop):
@@ -251,7 +298,7 @@ def crossings(frequency, gain):
 
 def main():
     setting = Setting()
-    setting.netlist = loop_netlist(setting)
+    setting.netlist, resolved = loop_netlist(setting)
 
     run(setting, "startup", startup_deck(setting))
     start = setting.folder / "startup.raw"
@@ -260,7 +307,7 @@ def main():
         if f"v({node})" not in nodes:
             raise BenchError(f"the core has no node {node} to hold")
     for state in ("filter", "autozero"):
-        loops = [loop for loop in LOOPS if loop.state == state]
+        loops = [loop for loop in resolved if loop.state == state]
         # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual
         # steps in between, so it tries 1 us first instead of after four failures.
         steps = ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u") if state == "autozero" else None
@@ -275,7 +322,7 @@ def main():
 
     margins = {}
     failures = []
-    for loop in LOOPS:
+    for loop in resolved:
         frequency, gain = loop_gain(setting.folder, loop)
         level = 20 * np.log10(np.abs(gain))
         found = crossings(frequency, gain)

@@ -8,6 +8,7 @@ preset through an RC before anything is measured. The tone run takes that state 
 under uic ngspice starts the compact models' charges from zero, and the first step kicks
 every floating gate by tens of millivolts, which the gates then keep."""
 
+import re
 import subprocess
 import sys
 
@@ -79,7 +80,7 @@ set wr_vecnames
 set filetype=binary
 tran 1u {CAL_END} uic
 write calibration.raw
-wrdata calibration.txt v(ena) v(doned) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr) v(xcore.xrep.xu1.tail)
+wrdata calibration.txt v(ena) v(doned) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr){tail_probe(setting)}
 .endc
 .end
 """
@@ -147,6 +148,19 @@ def crossing(time, wave, level, rising=True, after=0.0):
     return float(time[i] + (level - wave[i]) * (time[i + 1] - time[i]) / (wave[i + 1] - wave[i]))
 
 
+# The replica's tail node has a name only in its schematic. Magic's netlist of the drawn
+# replica keeps the names of the cell's own nets, not those inside its units.
+TAIL = "v(xcore.xrep.xu1.xu.tail)"
+
+
+def replica_drawn(setting):
+    return re.search(r"(?m)^\* replica, extracted", setting.netlist.read_text()) is not None
+
+
+def tail_probe(setting):
+    return "" if replica_drawn(setting) else " " + TAIL
+
+
 def calibration_figures(setting):
     data = wrdata.read(setting.folder / "calibration.txt", "tran")
     wave = dict(zip(data.names, data.vectors))
@@ -166,15 +180,19 @@ def calibration_figures(setting):
 
     # The replica tail after the code step at the start of the second trial: its node
     # must have settled by the time the reset ends and the integration starts.
-    step_at = az_end + 38 * PERIOD
-    tail = wave["v(xcore.xrep.xu1.tail)"]
-    settle = abs(np.interp(step_at + 3.9 * PERIOD, time, tail) - np.interp(step_at + 1.9 * PERIOD, time, tail))
-    return {
+    figures = {
         "cal_cycles": (done - enable) / PERIOD,
         "code": code,
         "replica_az_residual_mv": residual * 1e3,
-        "replica_tail_settle_mv": settle * 1e3,
     }
+    if TAIL in wave:
+        step_at = az_end + 38 * PERIOD
+        tail = wave[TAIL]
+        settle = abs(np.interp(step_at + 3.9 * PERIOD, time, tail) - np.interp(step_at + 1.9 * PERIOD, time, tail))
+        figures["replica_tail_settle_mv"] = settle * 1e3
+    else:
+        print("note: replica_tail_settle_mv is not printed, because the drawn replica's tail node has no name")
+    return figures
 
 
 def main():

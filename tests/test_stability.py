@@ -44,7 +44,7 @@ def expected(frequency):
 
 def simulate(folder, cut):
     lines = break_cell(logical_lines(TOY), cut, port_lists(logical_lines(TOY)))
-    loop = Loop("toy", "toy loop", "xamp", cut, "")
+    loop = Loop("toy", "toy loop", "xamp", (("", cut),), "", cut)
     deck = "\n".join(lines) + f"""
 .control
 set wr_singlescale
@@ -59,14 +59,14 @@ set wr_vecnames
     return loop_gain(folder, loop)
 
 
-@pytest.mark.parametrize("cut", [Break("amp", ("xs",), "in", "forward"), Break("amp", ("xs",), "out", "return")])
+@pytest.mark.parametrize("cut", [Break("amp", ("xs",), ("in",), "forward"), Break("amp", ("xs",), ("out",), "return")])
 def test_double_injection_matches_the_loop(tmp_path, cut):
     frequency, gain = simulate(tmp_path, cut)
     assert np.max(np.abs(gain / expected(frequency) - 1)) < 1e-3
 
 
 def test_phase_margin_of_the_toy(tmp_path):
-    frequency, gain = simulate(tmp_path, Break("amp", ("xs",), "in", "forward"))
+    frequency, gain = simulate(tmp_path, Break("amp", ("xs",), ("in",), "forward"))
     fine = np.geomspace(10, 1e9, 200001)
     exact = expected(fine)
     index = np.flatnonzero(np.abs(exact) < 1)[0]
@@ -87,17 +87,42 @@ def test_no_crossing():
 
 def test_missing_device():
     lines = logical_lines(TOY)
-    with pytest.raises(BenchError, match="0 devices named xq"):
-        break_cell(lines, Break("amp", ("xq",), "in", "forward"), port_lists(lines))
+    with pytest.raises(BenchError, match="0 of the devices xq"):
+        break_cell(lines, Break("amp", ("xq",), ("in",), "forward"), port_lists(lines))
 
 
 def test_unknown_terminal():
     lines = logical_lines(TOY)
     with pytest.raises(BenchError, match="no terminal gate"):
-        break_cell(lines, Break("amp", ("xs",), "gate", "forward"), port_lists(lines))
+        break_cell(lines, Break("amp", ("xs",), ("gate",), "forward"), port_lists(lines))
 
 
 def test_missing_cell():
     lines = logical_lines(TOY)
     with pytest.raises(BenchError, match="no buf_qfg"):
-        break_cell(lines, Break("buf_qfg", ("xm2",), "g", "forward"), port_lists(lines))
+        break_cell(lines, Break("buf_qfg", ("xm2",), ("g",), "forward"), port_lists(lines))
+
+
+FLAT = """.subckt flat in out vss
+XM0 out xb_gf n1 vss sg13_lv_nmos w=2u l=2u ng=2
+XM1 n1 xb_gi out vss sg13_lv_nmos w=2u l=2u ng=2
+XM2 xb_gf vdd out out sg13_lv_pmos w=0.3u l=0.3u
+XM3 out vdd xb_gi out sg13_lv_pmos w=0.3u l=0.3u
+.ends flat
+"""
+
+
+def test_cut_by_net_in_a_flat_cell():
+    lines = logical_lines(FLAT)
+    out = break_cell(lines, Break("flat", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos"),
+                     port_lists(lines))
+    assert "XM0 out loop n1 vss sg13_lv_nmos w=2u l=2u ng=2" in out
+    assert "vloop loop xb_gf dc 0 ac 0" in out
+
+
+def test_cut_by_net_takes_either_end():
+    lines = logical_lines(FLAT)
+    out = break_cell(lines, Break("flat", (), ("s", "b"), "forward", net="out", model="sg13_lv_pmos",
+                                  length="0.3u"), port_lists(lines))
+    assert "XM2 xb_gf vdd loop loop sg13_lv_pmos w=0.3u l=0.3u" in out
+    assert "XM3 xb_gi vdd loop loop sg13_lv_pmos w=0.3u l=0.3u" in out
