@@ -44,7 +44,7 @@ def test_shorted_dummy_is_dropped():
 
 def test_garbled_value_fails():
     with pytest.raises(MergeError, match="cannot read"):
-        merge([".subckt x a\n", "X0 a a a a sg13_lv_nmos w=0.3q l=1u\n", ".ends x\n"])
+        merge([".subckt x a\n", "X0 a b a a sg13_lv_nmos w=0.3q l=1u\n", ".ends x\n"])
 
 
 @pytest.mark.parametrize("content", [None, "* no devices\n.subckt x a\n.ends x\n"])
