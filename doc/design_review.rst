@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before design and again while the first transistor cut was built.
 Each row gives the failing case, how serious it is, what was done, and the run or test that
 would show it coming back. Rows 1 to 10 come from the review of the plan, rows 11 to 16 from
-a second reading of the plan and the specification, and rows 17 onwards were found here while
-simulating blocks. "whole", "ac", "buffer", "strongarm" and "logic" are the benches of
-``signoff/mellow_quad.toml``. The figures in the last column are from the schematic, in the
-sign-off run of commit d2dd5f9.
+a second reading of the plan and the specification, rows 17 to 25 were found while
+simulating blocks of the first cut, and rows 26 onwards come from the measurements of the
+first cut's sign-off run, the stability, start-up and drawn-block benches, and a review of the
+redesigned unit by cases (plain ngspice decks on its schematic, run outside CI). "whole", "ac",
+"buffer", "strongarm", "stability", "startup" and "logic" are the benches of
+``signoff/mellow_quad.toml``. Figures in rows 1 to 25 are from the schematic in the sign-off run
+of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +37,7 @@ sign-off run of commit d2dd5f9.
      - A preset released 20 us after the supply stores the start-up error on every gate.
      - serious
      - The FSM holds preset for 512 cycles after rst_n rises.
-     - logic (reset test); the start-up bench is not built yet (listed in signoff/pending)
+     - logic (reset test); startup: preset_cycles (511.3)
    * - 4
      - Keeping a bit when the ramp stays low truncates, 0 to -1 LSB.
      - serious
@@ -55,7 +58,7 @@ sign-off run of commit d2dd5f9.
    * - 7
      - Noise budget left out the buffers.
      - budget
-     - The budget was redone; the row is still missed (row 24).
+     - The budget was redone; met after the unit's redesign (row 26).
      - whole: noise
    * - 8
      - Low corner is set by Cs, not Cg.
@@ -84,7 +87,7 @@ sign-off run of commit d2dd5f9.
      - serious
      - The FSM holds preset from every cal_en until cal_done rises. The sensor's DC level
        must be settled by then.
-     - logic (sequence test); the step in the start-up bench is not built yet (listed)
+     - logic (sequence test); startup: the step of the sensor's DC level and a second calibration
    * - 13
      - A calibration asked for during the 512-cycle preset fails, because preset also ties
        the replica's gates.
@@ -106,9 +109,10 @@ sign-off run of commit d2dd5f9.
    * - 16
      - THD is judged on the schematic though the requirement is after extraction.
      - serious
-     - Comes with the layout: a configuration of kind analog for the drawn core, with the
-       THD row on its extracted netlist at every corner. Not built yet.
-     - signoff/pending (layout)
+     - The units, buffers, replica and capacitor array are drawn and keyed in the main
+       configuration, so the whole bench and its THD row run on their extracted netlists at
+       every corner. The VDBAs' own wiring, the bias, ladder and comparator are not drawn.
+     - whole: thd; signoff/pending (layout)
    * - 17
      - The lv NMOS has an intrinsic gain of only 25 to 37 in weak inversion. A five-transistor
        unit has 55 MOhm at its output: the replica ramp droops by about 70% and the buffer
@@ -152,15 +156,15 @@ sign-off run of commit d2dd5f9.
        does not converge, and over seconds the gates drift from their preset level.
      - serious
      - Benches start each run from the state the last one left and release preset through
-       an RC. The drift after seconds is not yet bounded by a bench.
-     - the start-up bench (not built yet, listed)
+       an RC. The drift after seconds is row 36.
+     - startup (milliseconds only)
    * - 24
      - Integrated output noise is 143 to 178 uVrms against 150 uVrms. It falls as the code
        rises, which points at each unit's fixed-current folding sources and mirror; no
        breakdown by device was made.
      - serious
-     - Not met; two attempts recorded in doc/failures.md.
-     - whole: noise (pending)
+     - Met after the third attempt (row 26).
+     - whole: noise
    * - 25
      - The mirror of each folded unit carries half its signal, so its ratio error is the
        unit's gm error: 5% (1 sigma) with the first 4 um2 devices, and one mismatch seed
@@ -168,4 +172,106 @@ sign-off run of commit d2dd5f9.
      - serious
      - 30 um2 mirror devices; a 90 um2 stack matched better but its pole pulled f0 down at
        ss_cold. The calibration at 80 nA of ibias still misses.
-     - whole: f0_mismatch; f0_ibias (pending)
+     - whole: f0_mismatch; rows 28 and 29
+
+   * - 26
+     - Output noise 156 uVrms at tt and 178 at ff_hot. A breakdown by device (`.noise ... 1`,
+       whole bench's small-signal deck, tt) put 53% of the power in the units' folding
+       sources, a third of it flicker, which sat at gm/Id 15.6.
+     - serious
+     - Folding sources at 0.3u/40u, gm/Id 9, with four times the area; cascodes narrowed so
+       the sources keep 0.25 V. Third attempt, breakdown before and after in doc/failures.md.
+     - whole: noise at every corner (119.8 uVrms at tt with the drawn blocks extracted)
+   * - 27
+     - Q 0.76 to 0.84 against 0.707, so the -3 dB point sat 7 to 12% above f0.
+     - serious
+     - A 160 kOhm rppd resistor in series with each integrating capacitor leads by 2.9 deg.
+     - whole: own rows q (every corner) and q_ibias (80 and 125 nA)
+   * - 28
+     - At ibias 80 nA the search ended at code 29 with f0 6.9% low. The lv NMOS mirror was
+       not saturated at low current and its ratio followed the output voltage.
+     - serious
+     - Mirror 0.3u/30u near strong inversion. At 80 nA the search now ends at code 31, the top
+       of the range, so there is no margin left below 80 nA.
+     - whole: f0_ibias and q_ibias
+   * - 29
+     - Ten seeds gave f0 a sigma of 2.3%, three sigma outside the 5% limit. The replica's own
+       gm error is not calibrated out.
+     - serious
+     - The replica is two units on half the step. Unit gm sigma 1.04% over 20 seeds at tt
+       (plain deck, schematic).
+     - whole: f0_mismatch (ten seeds in CI); make mc (30 seeds, datasheet)
+   * - 30
+     - vout sat 29 mV above vcm, and HD2 at ff_hot was -50.9 dBc. The unit's mirror diode
+       needed 46 mV of Vgs at ff and 70 C and gave 3.3 nA of systematic output current.
+     - serious
+     - The same mirror change as row 28: 0.07 nA at ff (unit alone).
+     - whole: printed offset_mv, hd2_dbc and hd3_dbc; drawn unit: offset_current row
+   * - 31
+     - The bias follower loop had 17 to 36 deg of phase margin (gain 77, poles at 3.4 and
+       28 kHz).
+     - serious
+     - 10 pF from ibias to vbn; 92 to 97 deg now.
+     - stability: pm_bias_deg
+   * - 32
+     - The folding line vbp came down from the supply ramp's overshoot at 17 nA and starved the
+       replica's folds during the first trials, so a calibration right after wake found code 31.
+     - serious
+     - Buffers' folding sources at 20 um fingers (6 pF less on vbp), and the line at 68 nA.
+     - whole: code and f0 (cal_en 5 us after rst_n)
+   * - 33
+     - A calibration right after wake and one 1.7 ms later leave different codes: 17 and 14
+       at tt, 16 and 16 at ff_hot (startup bench, schematic, before the drawn blocks were
+       keyed in). The cause is not found. The bias lines settle within 100 us of the ramp in a
+       bias-only deck, so they are not the first suspect; the floating-gate drift of row 36 is.
+     - serious
+     - Open. N is set from the whole bench, which calibrates right after wake.
+     - startup: printed code_first and code_second
+   * - 34
+     - The strongarm bench's operating point fell back to a transient at ss_cold.
+     - minor
+     - The back plates and the SR latch get a start state (.ic); gmin stepping now converges.
+     - strongarm
+   * - 35
+     - No bench released preset on the FSM's own edge.
+     - serious
+     - The start-up bench runs the FSM in d_cosim from the supply ramp: preset falls after
+       511.3 cycles, and the state with both Z nodes near vdd is left within 170 us.
+     - startup: vout_err_mv at every corner
+   * - 36
+     - After preset is released, each pseudo-resistor leaks from its gate (at vdd) into the
+       floating node, 0.24 pA at tt and 1.1 pA at ff_hot. Both gates of a unit rise by about
+       150 mV over 10 s at tt (0.3 s at ff_hot), and their mismatch becomes an offset of 25 mV
+       (1 sigma, unit as a follower, ten seeds, plain deck) after 10 s at tt, 56 mV at worst.
+       A 500 ms run of the start-up bench at 70 C on the first cut's cells peaked at 30.0 mV
+       of output error 124 ms after the release.
+     - serious
+     - Open. Taking the pseudo-resistors' off level from near their reference, or thick-oxide
+       pseudo-resistors, are the candidates. No CI bench runs seconds.
+     - signoff/pending (drift)
+   * - 37
+     - At code 31 the folding current (28.3 to 30.6 nA, not the 34 nA intended) leaves 8 to
+       9 nA per branch, so a branch starves from 24 to 31 mV at the gates and the slew does
+       not grow with the code. The 2 kHz tone leaves 4.5 nA at ss_cold.
+     - moderate
+     - Open. Three diode fingers per folding source would cover the largest tail.
+     - whole: thd at every corner
+   * - 38
+     - The ramp cannot widen toward 400 mV: at ss_cold the replica's slope falls 1% at 0.744 V
+       and 5% at 0.811 V (code 31), and the output cascode leaves triode only below 0.75 V.
+     - budget
+     - The ramp keeps its end at th, 0.70 V (0.45 to 0.70 V).
+     - drawn replica: ramp row
+   * - 39
+     - Magic writes every finger of a drawn MOS as its own transistor (504 in a unit), and the
+       whole-filter transient ran out of its 20 minutes on them.
+     - serious
+     - scripts/merge_fingers.py merges parallel fingers; signoff checks that the merged
+       netlist matches the schematic and holds Magic's capacitance.
+     - every drawn block's configuration (pex); whole on the drawn blocks
+   * - 40
+     - The unit's mirror cascode xm5 runs at Vgs = Vds = 25 mV at ff_hot and code 31, and xm6
+       at -6 mV, so it no longer cascodes there. Output resistance is still 11 GOhm.
+     - minor
+     - None yet.
+     - buffer and whole at ff_hot

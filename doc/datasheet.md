@@ -3,8 +3,9 @@
 mellow-quad is a second-order low-pass gm-C filter of 10 kHz for IHP SG13G2. Its corner is
 trimmed on every request by a 5-bit successive-approximation search that compares a replica
 transconductor against the chip's 1 MHz clock, so f0 holds over process, supply and
-temperature without a trimmed reference. This page describes the first transistor cut; every
-figure is from the schematic with estimated wire loads, and the layout does not exist yet.
+temperature without a trimmed reference. The transconductor unit, both buffers, the replica
+and the capacitor array are drawn, and the figures below come from the filter with those
+blocks extracted unless a table says otherwise.
 
 ## Ports
 
@@ -31,6 +32,10 @@ PMOS, whose well sits on the gate's own reference, holds each gate's DC level: v
 filter input, the gate's own signal node everywhere else, so the loop is DC coupled through
 its feedback and AC coupled at its input.
 
+The units and buffers lag about 4 degrees per integrator at 10 kHz, which would lift Q to
+0.78. A 160 kOhm rppd resistor in series with each integrating capacitor (cells/lead_res.sp)
+adds a zero that leads by 2.9 degrees, and Q comes back to 0.71.
+
 Every tail in the filter, the buffers and the replica is a DAC of its own: 0.6 of nominal
 plus binary segments of 0.8/31, all under fixed gate lines. The code moves every tail
 together, so gm and the buffers' bandwidth move together.
@@ -48,12 +53,14 @@ DC gain. All gates are released on one clock edge.
 | each bit, MSB first | 38 | trial code 2, ramp reset to vrefl 2, step and integrate 32, strobe 1, decision 1 |
 | final load | 2 | code held, calibration blocks off |
 
-In each trial the replica integrates the ladder step t1 - vrefl onto CR (C/8, 0.625 pF) for
+In each trial the replica's two units integrate the ladder step t1 - vrefl onto CR (C/8, 0.625 pF) for
 32 clock periods, and the comparator checks whether the ramp has passed the ladder tap th,
 five eighths of the way from vrefl to vrefh (0.70 V). The bit is kept when the ramp stays
 below th. The replica's fixed tail segment is half an LSB smaller than the filter's, so the
-search rounds to the nearest code. The ratio of the ladder, N = 11.4, was set from the
-calibrated f0 at tt; only resistor ratios, a capacitor ratio and the clock reach the trim.
+search rounds to the nearest code. Two units on half the step average their own gm error,
+which the calibration cannot remove, down by the square root of two. The ratio of the
+ladder, N = 19.9, was set from the calibrated f0 at tt with the drawn blocks extracted; only
+resistor ratios, a capacitor ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
 ## Blocks
@@ -62,11 +69,14 @@ cal_done rises 226 cycles after the cal_en edge at the pin.
 |---|---|---|---|
 | transconductor unit | cells/ota_qfg.sp | QFG NMOS pair, tail DAC, PMOS folding sources and cascodes, cascoded NMOS mirror, two Cs/Cb dividers, two pseudo-resistors | inp inn refp refn out vbn vbp code[4:0] preset vcm vdd vss |
 | buffer | cells/buf_qfg.sp | QFG follower of the same topology, gates coupled through Cs alone | in out vbnb vbp code[4:0] preset vdd vss |
+| buffer 1, buffer 2 (drawn) | cells/buf_qfg_x1.sp, cells/buf_qfg_x3.sp | the buffer at scale 1 and 3 | as the buffer |
 | tail DAC | cells/tail_dac.sp | fixed segment and 1 to 16 LSB segments, drain switches | vb code[4:0] tail vdd vss |
 | VDBA1, VDBA2 | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp code[4:0] preset vcm vdd vss |
-| replica | cells/replica.sp | one unit, step, reset and power switches | t1 out vbn vbp code[4:0] az rst step en vcm vrefl vdd vss |
+| replica | cells/replica.sp | two units, step, reset and power switches | t1 out vbn vbp code[4:0] az rst step en vcm vrefl vdd vss |
+| replica unit (drawn) | cells/replica_unit.sp | the unit with one finger less in its fixed tail segment | as the unit |
+| phase-lead resistor | cells/lead_res.sp | 160 kOhm rppd | z c vss |
 | capacitor array | cells/cap_array.sp | C1, C2 (8 units), CR (1 unit), dummies | c1 c2 cr vss |
-| bias | cells/bias.sp | tail line with a follower-lifted reference, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
+| bias | cells/bias.sp | tail line with a follower-lifted reference and its compensation capacitor, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
 | ladder | cells/cal_ladder.sp | rppd string, enable switch | vrefl vrefh t1 th en vdd vss |
 | comparator | cells/strongarm.sp | auto-zeroed preamplifier, StrongARM latch, SR latch | inp inn clk az en q vdd vss |
 | analog core | cells/mellow_quad_core.sp | the above, wired | the IP's analog ports and the FSM's controls |
