@@ -119,6 +119,25 @@ outside the limit.
 
 The plots are written by doc/plot_datasheet.py from the run folders of the whole bench.
 
+## Crossings
+
+CI runs three corners. The crossings that the ranges allow were run once with each block's
+shortest bench: `signoff sim ... --corner C --at temp=T` or `--at vdd=V` for the first three
+rows, and for the passives against the transistors the ac bench run by hand with a header of
+mos_ff and wcs passives, or mos_ss and bcs passives. The filter's ac figures are at code 16,
+before trim, with the capacitor array extracted and the other blocks from their schematics;
+the unit's offset and the array's ratio are extracted, the comparator and buffers schematic.
+Every block kept working, and the untrimmed f0 stays inside the trim range (0.6 to 1.4 of
+nominal current, about -41% to +38% of f0 from code 16).
+
+| crossing | f0 at code 16 | Q | comparator threshold error | buffer gain | unit output current | C1:C2:CR error |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 70 C, passives wcs | 7.75 kHz | 0.704 | 0.02 mV | 0.9987 to 0.9990 | -0.026 nA | 0.14% |
+| ff, 1.32 V, 0 C, passives bcs | 12.00 kHz | 0.713 | 0.16 mV | 0.9991 to 0.9994 | -0.020 nA | 0.18% |
+| ff, 1.08 V, 70 C, passives bcs | 9.56 kHz | 0.725 | 0.10 mV | 0.9988 to 0.9992 | -0.078 nA | not run |
+| ff, 1.32 V, 70 C, passives wcs | 8.25 kHz | 0.699 | not run | not run | not run | not run |
+| ss, 1.08 V, 0 C, passives bcs | 11.44 kHz | 0.719 | not run | not run | not run | not run |
+
 ## Known limits of this cut
 
 - Integrated output noise is over 150 uVrms at tt and ff_hot.
