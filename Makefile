@@ -38,7 +38,7 @@ gds:
 # Magic's netlists of the drawn transistor blocks, with their parallel fingers merged
 MERGED := ota_qfg replica_unit replica buf_qfg_x1 buf_qfg_x3
 merged: gds
-	signoff extract $(CONFIG) $(MERGED)
+	signoff extract signoff/extraction.toml $(MERGED)
 	for cell in $(MERGED); do \
 		$(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
