@@ -21,47 +21,48 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-First transistor cut, schematic with estimated wire loads, from the sign-off run of the
-commit before this table was filled in (`signoff run signoff/mellow_quad.toml` in
-`.ci/run`, commit d2dd5f9). Corners: tt (1.2 V,
-27 C), ss_cold (1.08 V, 0 C, passives wcs), ff_hot (1.32 V, 70 C, passives bcs).
+Schematic figures from `make corners` on commit 631cee5 (units, buffers and replica from their
+schematics, array extracted, ladder at N = 21.0); extracted figures from `make typ` on commit
+ba2ee71 (units, buffers, replica and array extracted, the rest schematic) and from single
+bench runs on commit 6cdfd36. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives
+wcs), ff_hot (1.32 V, 70 C, passives bcs). The sign-off run in CI repeats every row at every
+corner on the extracted blocks; its log holds those figures.
 
-| row | limit | tt | ss_cold | ff_hot | status |
+| row | limit | tt schematic | tt extracted | ss_cold schematic | ff_hot schematic |
 |---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.01 kHz | 9.75 kHz | 9.80 kHz | met |
-| f0, ten mismatch seeds at tt | 9.5 to 10.5 kHz | 9.79 to 10.49 kHz | | | met |
-| code left by the calibration | | 17 | 17 | 17 | |
-| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 | met |
-| supply power, calibration off | at most 3.6 uW | 1.80 uW | 1.57 uW | 2.22 uW | met (tt) |
-| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.7 dBc | -59.9 dBc | -50.8 dBc | met |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 156.3 uVrms | 143.3 uVrms | 178.0 uVrms | missed, pending |
-| buffer gain Vw/Vz at 1 kHz (worst VDBA) | at least 0.95 | 0.9993 | 0.9992 | 0.9989 | met |
-| low-frequency corner at 70 C | at most 20 Hz | 0.20 Hz | 0.16 Hz | 0.26 Hz | met |
-| 2 kHz tone gain | -0.5 to 0.5 dB | 0.006 dB | | | met |
-| gain at 100 kHz | at most -30 dB | -39.6 dB | -40.1 dB | -39.9 dB | met |
-| f0 with ibias at 80 and 125 nA (own row) | 9.5 to 10.5 kHz | 9.31 and 10.14 kHz | | | 80 nA missed, pending |
-| comparator threshold error (own row) | within 2 mV | 0.09 mV | -0.01 mV | 0.11 mV | met |
-| unknown FSM outputs after reset | 0 | 0 | | | met |
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.81 kHz (code 16) | 10.10 kHz (code 18) | 10.56 kHz (code 20) | 9.94 kHz (code 16) |
+| -3 dB point | | 9.80 kHz | 10.14 kHz | 10.27 kHz | 10.17 kHz |
+| Q (own row) | 0.672 to 0.742 | 0.706 | 0.710 | 0.687 | 0.723 |
+| f0 and Q with ibias at 80 and 125 nA (own rows) | as above | 10.40 kHz, 0.717 (code 31); 9.81 kHz, 0.699 (code 8) | | | |
+| f0 over mismatch seeds | 9.5 to 10.5 kHz | | 30 seeds: sigma 2.24% over 28, 7 outside | | |
+| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 | 226.3 |
+| supply power, calibration off | at most 3.6 uW | 1.84 uW | 1.84 uW | 1.61 uW | 2.18 uW |
+| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.3 dBc | -61.9 dBc | -61.6 dBc | -62.9 dBc |
+| HD2, HD3 | | -64.8, -63.8 dBc | -65.1, -64.8 dBc | -65.4, -63.9 dBc | -65.3, -66.6 dBc |
+| vout DC minus vcm in the tone run | | -0.14 mV | -0.20 mV | -0.09 mV | -0.25 mV |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.7 uVrms | 119.8 uVrms | 104.2 uVrms | 141.3 uVrms |
+| gain at 100 kHz | at most -30 dB | -39.3 dB | -38.8 dB | -37.5 dB | -39.6 dB |
+| phase margin, worst loop | at least 60 deg | 77.3 deg | 77.4 deg | 78.5 deg | 75.0 deg |
+| vout error 4 to 5 ms after a supply ramp | at most 30 mV | | 1.86 mV | | 2.98 mV (extracted) |
 
-The -3 dB point after calibration is 11.0, 10.7 and 10.6 kHz, and f0 before trim, at code 16,
-is 9.79, 9.53 and 9.64 kHz. The sign-off run took 15 minutes on 8 cores (106 minutes of CPU),
-and one whole-filter run at tt takes about 4.4 minutes of CPU (three runs one at a time took
-793 s).
 
 Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`: everything that fails is on
-the pending list, signoff/pending, which says why. The noise row is missed, and the stability,
-start-up, model and flow benches and the layout are not built yet.
+the pending list, signoff/pending, which says why. Open now: the mismatch row (sigma 2.24%
+over 30 seeds, two seeds far off), the drift of the floating gates over seconds, a code that
+differs between a calibration at wake and a later one, the VDBAs' own wiring and the bias,
+ladder and comparator not drawn, and the model, logic bench and FSM flow, which come next.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make typ` | the whole filter at tt: calibration with the FSM in d_cosim, then .ac, .noise and the 2 kHz tone |
+| `make typ` | one whole-filter run at tt and 100 nA: calibration with the FSM in d_cosim, then .ac, .noise and the 2 kHz tone (about 5 minutes) |
 | `make test` | the script and logic tests, then the whole sign-off; this is what CI runs |
-| `make corners`, `make mc` | the whole filter at every corner, and with ten fixed mismatch seeds at tt |
+| `make corners`, `make mc` | the whole filter at every corner (about 5 minutes on 8 cores), and with thirty fixed mismatch seeds at tt (31 minutes, 196 CPU-minutes) |
+| `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row (about 5 minutes) |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
-ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, Python 3 with NumPy and
+ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, Python 3 with NumPy and
 pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
 a venv of the checkout and runs `make test`.
 
@@ -74,6 +75,8 @@ BEOL and recommended rules, which hold LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR.
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; the reason for each size is beside the device |
+| layout/ | one klayout.db script a drawn block |
+| scripts/ | the finger merge of extracted netlists |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
 | benches/ | the benches that signoff runs |
 | measure/ | f0 and THD extraction from ngspice output |

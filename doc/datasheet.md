@@ -86,30 +86,46 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 ## Characteristics
 
-Schematic figures from the sign-off run of commit d2dd5f9, tt (1.2 V, 27 C), ss_cold (1.08 V,
-0 C, passives wcs) and ff_hot (1.32 V, 70 C, passives bcs).
+| parameter | tt schematic | tt extracted | ss_cold schematic | ff_hot schematic | unit |
+|---|---|---|---|---|---|
+| f0 after calibration (-90 degree point) | 9.81 | 10.10 | 10.56 | 9.94 | kHz |
+| -3 dB point after calibration | 9.80 | 10.14 | 10.27 | 10.17 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.706 | 0.710 | 0.687 | 0.723 | |
+| calibrated code | 16 | 18 | 20 | 16 | |
+| calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
+| supply power, calibration off | 1.84 | 1.84 | 1.61 | 2.18 | uW |
+| THD, 150 mVpp at 2 kHz | -61.3 | -61.9 | -61.6 | -62.9 | dBc |
+| output noise, 100 Hz to 100 kHz | 121.7 | 119.8 | 104.2 | 141.3 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.3 | -38.8 | -37.5 | -39.6 | dB |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.3 | 77.4 | 78.5 | 75.0 | deg |
+| replica output still moving at the end of auto-zero | 0.82 | 0.28 | 0.07 | 1.71 | mV per 2 cycles |
 
-| parameter | tt | ss_cold | ff_hot | unit |
-|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 10.01 | 9.75 | 9.80 | kHz |
-| -3 dB point after calibration | 11.01 | 10.70 | 10.56 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.78 | 0.77 | 0.76 | |
-| calibrated code | 17 | 17 | 17 | |
-| f0 before trim, code 16 | 9.79 | 9.53 | 9.64 | kHz |
-| calibration time from cal_en | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.80 | 1.57 | 2.22 | uW |
-| THD, 150 mVpp at 2 kHz | -61.7 | -59.9 | -50.8 | dBc |
-| gain at 2 kHz | 0.006 | 0.005 | -0.070 | dB |
-| gain at 100 kHz, from 1 kHz | -39.6 | -40.1 | -39.9 | dB |
-| output noise, 100 Hz to 100 kHz | 156.3 | 143.3 | 178.0 | uVrms |
-| buffer gain at 1 kHz, VDBA1 and VDBA2 | 0.9994, 0.9993 | 0.9993, 0.9992 | 0.9993, 0.9989 | V/V |
-| low-frequency corner, at 70 C | 0.20 | 0.16 | 0.26 | Hz |
-| comparator threshold error after auto-zero | 0.09 | -0.01 | 0.11 | mV |
-| replica output still moving at the end of auto-zero | 0.35 | 0.02 | 0.51 | mV per 2 cycles |
+With ibias at 80 nA the calibration leaves 10.40 kHz at code 31 and Q 0.717; at 125 nA it
+leaves 9.81 kHz at code 8 and Q 0.699 (schematic).
 
-Ten mismatch seeds at tt gave f0 from 9.79 to 10.49 kHz after calibration. With ibias at
-125 nA the calibration leaves 10.14 kHz (code 9); at 80 nA it leaves 9.31 kHz (code 29),
-outside the limit.
+The schematic figures come from `make corners` on commit 631cee5, with the units, buffers and
+replica from their schematics and the capacitor array extracted, and with the ladder then at
+N = 21.0. The extracted ones come from the sign-off run named above the table, with the
+units, buffers, replica and array extracted and the rest from schematics.
+
+### Mismatch
+
+`make mc` (30 fixed seeds at tt, drawn blocks extracted, commit 6cdfd36, 31 minutes on
+8 cores, 196 CPU-minutes) left f0 between 6.81 and 11.44 kHz, seven seeds outside 9.5 to
+10.5 kHz. Seed 17 calibrated to code 18 with Q 0.38, and seed 21 to code 24 and 11.44 kHz;
+their causes are not found. The other 28 seeds have a mean of 10.17 kHz and a sigma of 2.24%,
+against the 1.67% that three sigma inside the limit needs. The unit's own gm has a sigma of
+1.04% over 20 seeds (unit alone, schematic).
+
+### Start-up
+
+The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us and runs the
+FSM in d_cosim; preset falls on the FSM's own edge 511.3 cycles after rst_n. The clock runs
+only while the FSM has work, and the bench says so. vout sits 1.86 mV from vcm at tt and
+2.98 mV at ff_hot 4 to 5 ms after the ramp (drawn blocks extracted, commit 6cdfd36), and a run
+started with both Z nodes at vdd leaves that state within 170 us. A 500 ms run at ff_hot on
+the first cut's cells peaked at 30.0 mV, 124 ms after the release, which is the drift of
+design review row 36.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -117,7 +133,7 @@ outside the limit.
 
 ![Output spectrum of the 2 kHz tone at tt](tone.png)
 
-The plots are written by doc/plot_datasheet.py from the run folders of the whole bench.
+The three plots above are written by doc/plot_datasheet.py from the run folders of the whole bench in the sign-off run of commit d2dd5f9, the first cut; they were not redrawn for this cut.
 
 ## Crossings
 
@@ -138,11 +154,30 @@ nominal current, about -41% to +38% of f0 from code 16).
 | ff, 1.32 V, 70 C, passives wcs | 8.25 kHz | 0.699 | not run | not run | not run | not run |
 | ss, 1.08 V, 0 C, passives bcs | 11.44 kHz | 0.719 | not run | not run | not run | not run |
 
+## Layout
+
+![Transconductor unit](img/ota_qfg_layout.png)
+
+![Buffers at scale 1 and 3](img/buf_qfg_layout.png)
+
+![Replica](img/replica_layout.png)
+
+![Capacitor array](img/cap_array_layout.png)
+
+The pictures are drawn by doc/plot_layout.py from the GDS that `make gds` builds. The unit is
+11,725 um2, buffer 1 13,969 um2, buffer 2 30,341 um2, the replica 28,518 um2 and the array
+32,664 um2. Each passes the kit's DRC deck and LVS in signoff, and its own row on its extracted
+netlist at every corner.
+
 ## Known limits of this cut
 
-- Integrated output noise is over 150 uVrms at tt and ff_hot.
-- With ibias at 80 nA instead of 100 nA the calibration does not reach 10 kHz.
-- Stability, start-up, the real-number model, the FSM's layout flow and the drawn core are
-  not built yet; signoff/pending lists each.
+- The mismatch row misses (see Mismatch), and the floating gates drift over seconds after
+  preset is released (design review row 36).
+- A calibration at wake and one 1.7 ms later can leave different codes (design review row 33).
+- At ibias 80 nA the search ends at code 31, the top of the range.
+- VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, ladder and comparator
+  are not drawn.
+- The real-number model and the FSM's layout flow are not built yet; signoff/pending lists
+  each.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.
