@@ -9,12 +9,24 @@ import pytest
 
 from measure.raw import RawError, read
 
+import shutil
+import subprocess
+
 CASES = Path(__file__).resolve().parent / "cases"
-STEP_FILE = CASES / "rc_step.raw"
 
 # rc_step.sp: 1 kOhm and 1 uF, the input ramps from 0 to 1 V between 1 and 1.001 ms
 TAU = 1e-3
 STEP_MIDDLE = 1.0005e-3
+
+
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    """The raw files that rc_step.sp writes, made here because waveforms are not committed."""
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(CASES / "rc_step.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "rc_step.sp"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
 
 
 def raw_file(path, names, table, flags="real", points=None, plots=1):
@@ -35,16 +47,16 @@ NAMES = ["time", "v(vout)", "v(xcore.z1)"]
 
 # ngspice output
 
-def test_step_response_of_the_rc():
-    data = read(STEP_FILE)
+def test_step_response_of_the_rc(written):
+    data = read((written / "rc_step.raw"))
     assert data.time[0] == 0 and data.time[-1] == pytest.approx(5e-3)
     assert data.at("in", 0.5e-3) == 0 and data.at("in", 3e-3) == pytest.approx(1)
     for delay in (TAU, 2 * TAU):
         assert data.at("out", STEP_MIDDLE + delay) == pytest.approx(1 - math.exp(-delay / TAU), abs=2e-3)
 
 
-def test_worst_difference_keeps_its_sign():
-    data = read(STEP_FILE)
+def test_worst_difference_keeps_its_sign(written):
+    data = read((written / "rc_step.raw"))
     start = 1.5e-3
     first = data.time[data.time >= start][0]
     lag = math.exp(-(first - STEP_MIDDLE) / TAU)
@@ -52,17 +64,17 @@ def test_worst_difference_keeps_its_sign():
     assert data.worst_difference("in", "out", start, 3e-3) == pytest.approx(lag, rel=5e-3)
 
 
-def test_ac_and_ascii_files_are_refused():
+def test_ac_and_ascii_files_are_refused(written):
     with pytest.raises(RawError, match="no real data"):
-        read(CASES / "rc_ac.raw")
+        read(written / "rc_ac.raw")
     with pytest.raises(RawError, match="no binary"):
-        read(CASES / "rc_ac_ascii.raw")
+        read(written / "rc_ac_ascii.raw")
 
 
 # Damaged copies of the ngspice output
 
-def test_cut_file_fails(tmp_path):
-    blob = STEP_FILE.read_bytes()
+def test_cut_file_fails(written, tmp_path):
+    blob = (written / "rc_step.raw").read_bytes()
     for cut in (8, 24, len(blob) // 2):
         path = tmp_path / f"cut{cut}.raw"
         path.write_bytes(blob[:-cut])
@@ -70,16 +82,16 @@ def test_cut_file_fails(tmp_path):
             read(path)
 
 
-def test_cut_header_fails(tmp_path):
+def test_cut_header_fails(written, tmp_path):
     path = tmp_path / "header.raw"
-    path.write_bytes(STEP_FILE.read_bytes()[:200])
+    path.write_bytes((written / "rc_step.raw").read_bytes()[:200])
     with pytest.raises(RawError, match="no binary"):
         read(path)
 
 
-def test_two_plots_fail(tmp_path):
+def test_two_plots_fail(written, tmp_path):
     path = tmp_path / "two.raw"
-    path.write_bytes(STEP_FILE.read_bytes() * 2)
+    path.write_bytes((written / "rc_step.raw").read_bytes() * 2)
     with pytest.raises(RawError, match="more than one plot"):
         read(path)
 

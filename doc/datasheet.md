@@ -105,8 +105,10 @@ leaves 9.81 kHz at code 8 and Q 0.699 (schematic).
 
 The schematic figures come from `make corners` on commit 631cee5, with the units, buffers and
 replica from their schematics and the capacitor array extracted, and with the ladder then at
-N = 21.0. The extracted ones come from the sign-off run named above the table, with the
-units, buffers, replica and array extracted and the rest from schematics.
+N = 21.0. The extracted ones come from `make typ` on commit ba2ee71, with the units, buffers,
+replica and array extracted and the rest from schematics. The sign-off run on a clean clone
+of commit b677094, on the same extracted blocks, gave f0 12.12 kHz at ss_cold (code 31, the
+top of the range) and 9.77 kHz at ff_hot; the ss_cold figure misses and is pending.
 
 ### Mismatch
 

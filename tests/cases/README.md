@@ -9,7 +9,9 @@ in it (`cd tests/cases && ngspice -b rlc_lowpass.sp`, and the same for `rc_layou
 | rlc_lowpass_ac.txt | rlc_lowpass.sp | a known second-order response behind an AC coupling |
 | rlc_lowpass_tone.txt | rlc_lowpass.sp | a 2 kHz tone with harmonics of known size |
 | rc_ac_no_names.txt, rc_ac_real_vector.txt, rc_ac_repeated_scale.txt, rc_tran_repeated_scale.txt | rc_layouts.sp | layouts of wrdata that the reader must refuse |
-| rc_step.raw | rc_step.sp | a binary raw file of an RC step with a known answer |
-| rc_ac.raw, rc_ac_ascii.raw | rc_step.sp | raw files that the raw reader must refuse (complex, ASCII) |
+| rc_step.raw | rc_step.sp, run by tests/test_raw.py in a temporary folder | a binary raw file of an RC step with a known answer |
+| rc_ac.raw, rc_ac_ascii.raw | the same run | raw files that the raw reader must refuse (complex, ASCII) |
+
+The raw files are waveforms, so they are written at test time and never committed.
 
 The damaged inputs (cut, garbled, reordered) are made from these inside the tests.
