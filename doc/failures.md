@@ -142,3 +142,24 @@ cell (xcc), which ngspice accepted without a word.
 The replica's auto-zero state of the stability bench found no operating point at any of
 the four OPTRAN steps (0.5, 0.25, 0.1 and 0.05 us), and did at 1 us and 0.02 us. Both are
 now tried after the first four.
+
+## Extracted netlists too slow
+
+Magic writes every finger of a drawn MOS as its own transistor, about 500 in a unit and 1,000
+in the replica. The whole bench with the drawn blocks ran out of its 20 minutes in the
+calibration transient. scripts/merge_fingers.py merges fingers that share their four nets,
+model and length into one device with ng fingers and drops shorted dummies; signoff checks
+that the merged netlist matches the schematic. A whole run at tt then takes about 5 minutes.
+
+## Calibration at ss_cold railed on the drawn blocks
+
+The sign-off run on a clean clone of commit b677094 calibrated to code 31 at ss_cold and left
+f0 at 12.12 kHz, where the schematic had found code 20 and 10.56 kHz. A calibration at wake
+and one 1.7 ms later also leave different codes at tt (17 and 14). The cause is not found;
+the row is pending.
+
+## Mismatch seeds far off
+
+Of 30 seeds with the drawn blocks extracted (make mc, commit 6cdfd36), seed 17 calibrated to
+code 18 with Q 0.38 and f0 6.81 kHz, and seed 21 to code 24 and 11.44 kHz. The cause is not
+found; the mismatch row is pending.
