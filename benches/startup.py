@@ -26,10 +26,11 @@ MAX_STEP = 5e-6
 DRIFT_MAX_STEP = 20e-6
 
 # The clock reaches only the FSM, so it runs only while the FSM has work: from a few cycles
-# before rst_n rises until preset has fallen, and around the second calibration. A 1 MHz clock
+# before rst_n rises until the first calibration, which cal_en asks for inside the preset
+# timer and which therefore starts when the timer ends, is done, and around the second one. A 1 MHz clock
 # costs about 23 time points a cycle, and 5 ms of it would dominate the run. Each window starts
 # and ends on a whole microsecond, where the sine is at its low peak, so no edge is cut.
-FIRST_CLOCK = (38e-6, 554e-6)
+FIRST_CLOCK = (38e-6, 785e-6)
 SECOND_CLOCK = (1.5e-3, 1.734e-3)
 
 # Z nodes at vdd: each is tied to vdd through 100 kOhm once the supply is up, and let go while
@@ -181,8 +182,12 @@ def node_errors(data, start, stop):
 def analyse_main(setting, data):
     half = setting.vdd / 2
     figures = {}
-    cycles, code, _ = calibration(data, half, FIRST_ENABLE, FIRST_CLOCK[1])
+    cycles, code, done = calibration(data, half, FIRST_ENABLE, FIRST_CLOCK[1])
+    # cal_en rose inside the preset timer, so preset must hold from reset to the end of that search.
     release = event(data, "presetd", half, False, RESET_RELEASE, FIRST_CLOCK[1], "fall of preset")
+    if release < done - PERIOD:
+        raise BenchError(f"preset fell at {release * 1e6:.1f} us, before the first calibration was done "
+                         f"at {done * 1e6:.1f} us")
     figures["preset_cycles"] = (release - RESET_RELEASE) / PERIOD
     figures["cal_cycles_first"] = cycles
     figures["code_first"] = code

@@ -3,8 +3,8 @@
 the 2 kHz tone at the code that the calibration left.
 
 The floating gates make a plain operating point unsolvable, so every run after the first
-starts from the state that the calibration left (.ic), with preset still held, and releases
-preset through an RC before anything is measured. The tone run takes that state without uic:
+starts from the state that the calibration left (.ic), holds preset again, and releases it
+through an RC before anything is measured. The tone run takes that state without uic:
 under uic ngspice starts the compact models' charges from zero, and the first step kicks
 every floating gate by tens of millivolts, which the gates then keep."""
 
@@ -19,9 +19,12 @@ from filterbench import (CORE, ROOT, BenchError, Setting, fail, small_signal, wi
 from measure import MeasureError, acresp, tone, wrdata
 
 PERIOD = 1e-6
+# cal_en rises after the 512 cycles of the preset timer, which end 553 us in, so the calibration
+# starts on its edge and cal_cycles counts the search itself. An edge inside the timer is held
+# until the timer ends; the start-up bench runs that case.
 RESET_RELEASE = 40e-6
-CAL_EN_RISE = 45e-6
-CAL_END = 300e-6
+CAL_EN_RISE = 560e-6
+CAL_END = 790e-6
 TONE_HZ = 2e3
 TONE_START = 100e-6
 TONE_SETTLE = 500e-6

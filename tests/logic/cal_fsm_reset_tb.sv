@@ -73,19 +73,19 @@ module cal_fsm_reset_tb;
         #(3 * PERIOD + 300) cal_en = 1'b0;
         #(7 * PERIOD) rst_n = 1'b1;
 
-        // first calibration while the preset timer runs
+        // first calibration asked for while the preset timer runs; it starts when the timer ends
         #(40 * PERIOD) cal_en = 1'b1;
         #(300 * PERIOD) cal_en = 1'b0;
 
-        // second one after the timer has ended
-        #(300 * PERIOD) cal_en = 1'b1;
+        // second one after the first is done
+        #(600 * PERIOD) cal_en = 1'b1;
         #(100 * PERIOD) cal_en = 1'b0;
 
-        // reset in the middle of that calibration, then a third one
+        // reset in the middle of that calibration, then a third one, held until the new timer ends
         #(20 * PERIOD + 700) rst_n = 1'b0;
         #(5 * PERIOD) rst_n = 1'b1;
         #(20 * PERIOD) cal_en = 1'b1;
-        #(400 * PERIOD);
+        #(800 * PERIOD);
 
         $display("reset test: %0d samples of 12 output bits, %0d calibrations", samples, calibrations);
         if (samples < MIN_SAMPLES || calibrations < 2)
