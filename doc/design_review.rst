@@ -221,12 +221,15 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - whole: code and f0 (cal_en 5 us after rst_n)
    * - 33
      - A calibration right after wake and one 1.7 ms later leave different codes: 17 and 14
-       at tt, 16 and 16 at ff_hot (startup bench, schematic, before the drawn blocks were
-       keyed in). The cause is not found. The bias lines settle within 100 us of the ramp in a
-       bias-only deck, so they are not the first suspect; the floating-gate drift of row 36 is.
+       at tt (startup bench, schematic), and with the drawn blocks a search 5 us after rst_n
+       ends at code 31 at ss_cold. During its auto-zero vbp is still 16 to 60 mV above its
+       settled level, and the offset stored with starved folds holds the ramp at 62% of its
+       settled slope for the whole search (calibration deck at ss_cold, commit 79c72ff).
      - serious
-     - Open. N is set from the whole bench, which calibrates right after wake.
-     - startup: printed code_first and code_second
+     - The FSM holds a cal_en edge that comes inside the preset timer and starts the search
+       when the timer ends. N set again from the three corners (20.7).
+     - startup: code_first (edge inside the timer) against code_second; whole: f0 (cal_en
+       after the timer)
    * - 34
      - The strongarm bench's operating point fell back to a transient at ss_cold.
      - minor

@@ -19,7 +19,7 @@ blocks extracted unless a table says otherwise.
 | ibias | reference | 100 nA into the pin | the pin is the drain of the tail line's reference device |
 | clk | input | 1 MHz | |
 | rst_n | input | active low | low for at least 10 us after vdd is up |
-| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs |
+| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs; an edge inside the preset timer starts its calibration when the timer ends |
 | cal_done, code[4:0] | output | | calibration finished, trim code held |
 
 ## Operation
@@ -44,6 +44,12 @@ While rst_n is low and for 512 cycles after it rises, and from every cal_en unti
 the FSM holds preset: every floating gate is tied to its reference and the loop runs at full
 DC gain. All gates are released on one clock edge.
 
+A cal_en edge that comes while the preset timer runs is held, and its calibration starts when
+the timer ends. The bias lines take up to 250 us to settle after a supply ramp at ss_cold, and
+an auto-zero made before then stores an offset that spoils the whole search (code 31 at
+ss_cold with the edge 5 us after rst_n). So at wake cal_done comes 738 cycles after rst_n,
+and the 226 cycles below count from an edge after the timer.
+
 ### Calibration
 
 | step | cycles | what happens |
@@ -59,8 +65,8 @@ five eighths of the way from vrefl to vrefh (0.70 V). The bit is kept when the r
 below th. The replica's fixed tail segment is half an LSB smaller than the filter's, so the
 search rounds to the nearest code. Two units on half the step average their own gm error,
 which the calibration cannot remove, down by the square root of two. The ratio of the
-ladder, N = 19.9, was set from the calibrated f0 at tt with the drawn blocks extracted; only
-resistor ratios, a capacitor ratio and the clock reach the trim.
+ladder, N = 20.7, was set from the calibrated f0 at the three corners with the drawn blocks
+extracted; only resistor ratios, a capacitor ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
 ## Blocks
@@ -175,7 +181,6 @@ netlist at every corner.
 
 - The mismatch row misses (see Mismatch), and the floating gates drift over seconds after
   preset is released (design review row 36).
-- A calibration at wake and one 1.7 ms later can leave different codes (design review row 33).
 - At ibias 80 nA the search ends at code 31, the top of the range.
 - VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, ladder and comparator
   are not drawn.

@@ -155,8 +155,22 @@ that the merged netlist matches the schematic. A whole run at tt then takes abou
 
 The sign-off run on a clean clone of commit b677094 calibrated to code 31 at ss_cold and left
 f0 at 12.12 kHz, where the schematic had found code 20 and 10.56 kHz. A calibration at wake
-and one 1.7 ms later also leave different codes at tt (17 and 14). The cause is not found;
-the row is pending.
+and one 1.7 ms later also left different codes at tt (17 and 14).
+
+The whole bench raised cal_en 5 us after rst_n, so the search ran from 48 to 270 us after the
+supply ramp. In the calibration deck at ss_cold (drawn blocks extracted, commit 79c72ff, seed 1
+of the mismatch run) the replica's ramp at code 16 was 172 mV, where the replica's own bench
+gives 277 mV, and every trial up to code 31 stayed below th. During auto-zero (48 to 80 us)
+vbp was still 16 to 60 mV above its settled 0.495 V and vbn 3 mV low, and the ramp stayed at
+62% of its settled slope even in the last trial, when both lines were within 2 mV. So the
+offset that auto-zero stored under starved folds was wrong for the rest of the search. The
+same deck with cal_en at 500 us found code 15 with a ramp of 259 mV at code 16.
+
+The FSM now holds a cal_en edge that comes while the preset timer runs and starts its search
+when the timer ends, 512 cycles after rst_n. The whole bench raises cal_en after the timer,
+and the start-up bench keeps an edge inside it. N was set again from the three corners, 20.7
+in place of 19.9, because the old value had been fitted to searches that the unsettled lines
+had pushed up by about three codes.
 
 ## Mismatch seeds far off
 
