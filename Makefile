@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml
 
-.PHONY: typ corners mc gds merged layout test
+.PHONY: typ corners mc gds merged layout flow test
 
 # signoff sim exits 1 both for a missed row and for a run that gave no value. Only the
 # second is an error here; a missed row stays in the printed table.
@@ -46,6 +46,12 @@ merged: gds
 # the drawn blocks, then DRC, LVS and each block's own row on its extracted netlist
 layout: merged
 	for config in $(DRAWN); do signoff run $$config || exit 1; done
+
+# cal_fsm through the stock OpenROAD flow, with its worst slack and violation count
+FLOW_RUN := build/flow/reports/ihp-sg13g2/cal_fsm/base
+flow:
+	bash benches/flow.sh
+	@echo "flow: reports in $(FLOW_RUN), logs and metrics in $(subst reports,logs,$(FLOW_RUN)), layout in $(subst reports,results,$(FLOW_RUN))"
 
 # script tests, the drawn blocks, then the whole sign-off
 test: layout

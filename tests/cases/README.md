@@ -15,3 +15,12 @@ in it (`cd tests/cases && ngspice -b rlc_lowpass.sp`, and the same for `rc_layou
 The raw files are waveforms, so they are written at test time and never committed.
 
 The damaged inputs (cut, garbled, reordered) are made from these inside the tests.
+
+The folder flow/ holds a finished run of the stock OpenROAD flow in the layout that
+measure/flow_reports.py reads (reports/ and logs/). Its route DRC report is the first four
+entries of a real one-iteration detailed route of cal_fsm, and the slack table holds the
+figures of a real run. The metrics and the KLayout report database are typed in, in the
+flow's own formats, so that every kind of count is non-zero. The known answer is a setup
+slack of 698.7203 ns (slow), a hold slack of 0.0905 ns (fast) and 9 violations (4 from the
+router, 2 slew and 1 fanout, 2 M1.b markers), with the M1.j/k and GFil.g density markers
+left out.
