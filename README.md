@@ -56,7 +56,12 @@ Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`: everything that 
 the pending list, signoff/pending, which says why. Open now: the mismatch row (sigma 2.24%
 over 30 seeds, two seeds far off), the drift of the floating gates over seconds, a code that
 differs between a calibration at wake and a later one, the VDBAs' own wiring and the bias,
-ladder and comparator not drawn, and the model, logic bench and FSM flow, which come next.
+ladder and comparator not drawn, and the model and logic bench, which come next.
+
+The calibration FSM goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`). Routed,
+it has no routing, antenna, electrical or DRC violation, and its worst slack with a 5% derate
+is 698.72 ns for setup at the slow corner and 0.0905 ns for hold at the fast corner (commit
+aaac507). flow/README.md describes the run and what it leaves out.
 
 ## Use
 
@@ -66,10 +71,12 @@ ladder and comparator not drawn, and the model, logic bench and FSM flow, which 
 | `make test` | the script and logic tests, then the whole sign-off; this is what CI runs |
 | `make corners`, `make mc` | the whole filter at every corner (about 5 minutes on 8 cores), and with thirty fixed mismatch seeds at tt (31 minutes, 196 CPU-minutes) |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row (about 5 minutes) |
+| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, then its worst slack and violation count (about 2 minutes) |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
-ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, Python 3 with NumPy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
+ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, OpenROAD and Yosys
+with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and pytest, and the IHP SG13G2
+kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
 a venv of the checkout and runs `make test`.
 
 No own script of the two IHP rules that the specification names (LU.b and the wide-line
@@ -84,8 +91,9 @@ BEOL and recommended rules, which hold LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR.
 | layout/ | one klayout.db script a drawn block |
 | scripts/ | the finger merge of extracted netlists |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
+| flow/ | the FSM's configuration, constraints and run script for the stock OpenROAD flow |
 | benches/ | the benches that signoff runs |
-| measure/ | f0 and THD extraction from ngspice output |
+| measure/ | f0 and THD extraction from ngspice output, and the flow's report reader |
 | tests/ | script tests, logic tests, planted faults and their inputs |
 | doc/ | datasheet, design review, design failures |
 | signoff/ | configuration, the locked limits and the pending list |

@@ -179,7 +179,6 @@ netlist at every corner.
 - At ibias 80 nA the search ends at code 31, the top of the range.
 - VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, ladder and comparator
   are not drawn.
-- The real-number model and the FSM's layout flow are not built yet; signoff/pending lists
-  each.
+- The real-number model is not built yet, and signoff/pending lists it.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.
