@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench: reset test of the calibration FSM in Icarus
+# Logic bench: reset test and self-checking bench of the calibration FSM in Icarus
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -38,12 +38,28 @@ run() {
 }
 
 build reset "$root/rtl/cal_fsm.sv" "$root/tests/logic/cal_fsm_reset_tb.sv"
+build model "$root/rtl/cal_fsm.sv" "$root/model/replica.sv" "$root/model/comparator.sv" \
+    "$root/tests/logic/cal_fsm_model_tb.sv"
+
+# one count a test, printed exactly once
+count() {
+    local name=$1 figure=$2 line
+    line=$(grep -E "^$figure = [0-9]+\$" "$work/$name.log" || true)
+    if [[ $(grep -c "^$figure" "$work/$name.log" || true) -ne 1 || -z "$line" ]]; then
+        fail "the $name test did not print exactly one count of $figure" "$work/$name.log"
+    fi
+    echo "$line"
+}
 
 # reset test
 run reset
-figure=$(grep -E '^unknown_outputs = [0-9]+$' "$work/reset.log" || true)
-if [[ $(grep -c '^unknown_outputs' "$work/reset.log" || true) -ne 1 || -z "$figure" ]]; then
-    fail "the reset test did not print exactly one count of unknown outputs" "$work/reset.log"
-fi
+unknown=$(count reset unknown_outputs)
 grep -E '^reset test:' "$work/reset.log"
-echo "$figure"
+
+# self-checking bench around the model's replica and comparator; its misses stay listed
+run model
+failures=$(count model failures)
+grep -E '^(logic bench:|miss:)' "$work/model.log" || true
+
+echo "$unknown"
+echo "$failures"

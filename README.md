@@ -56,7 +56,9 @@ Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`: everything that 
 the pending list, signoff/pending, which says why. Open now: the mismatch row (sigma 2.24%
 over 30 seeds, two seeds far off), the drift of the floating gates over seconds, a code that
 differs between a calibration at wake and a later one, the VDBAs' own wiring and the bias,
-ladder and comparator not drawn, and the model, logic bench and FSM flow, which come next.
+ladder and comparator not drawn, and the model's comparison with the transistors and the FSM
+flow, which come next. The logic bench around the model's replica and comparator reads
+`failures = 0` over 98 cases (doc/model.md).
 
 ## Use
 
@@ -66,10 +68,12 @@ ladder and comparator not drawn, and the model, logic bench and FSM flow, which 
 | `make test` | the script and logic tests, then the whole sign-off; this is what CI runs |
 | `make corners`, `make mc` | the whole filter at every corner (about 5 minutes on 8 cores), and with thirty fixed mismatch seeds at tt (31 minutes, 196 CPU-minutes) |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row (about 5 minutes) |
+| `python3 model/run.py PARAMS.json` | the real-number model: one calibration from reset, then f0, the -3 dB point and Q (about 3 s) |
+| `python3 model/records.py PARAMS.json --out DIR` | the model's THD and calibration records as CSV and a plot (about 4 minutes) |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
-ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, Python 3 with NumPy and
-pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
+ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, Python 3 with NumPy,
+Matplotlib and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
 a venv of the checkout and runs `make test`.
 
 No own script of the two IHP rules that the specification names (LU.b and the wide-line
@@ -84,6 +88,7 @@ BEOL and recommended rules, which hold LU.b, M1.e, M1.f, Mn.e, Mn.f and TM2.bR.
 | layout/ | one klayout.db script a drawn block |
 | scripts/ | the finger merge of extracted netlists |
 | rtl/ | cal_fsm.sv and its d_cosim wrapper |
+| model/ | the real-number model in SystemVerilog, its runner and its records (doc/model.md) |
 | benches/ | the benches that signoff runs |
 | measure/ | f0 and THD extraction from ngspice output |
 | tests/ | script tests, logic tests, planted faults and their inputs |

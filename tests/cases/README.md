@@ -12,6 +12,10 @@ in it (`cd tests/cases && ngspice -b rlc_lowpass.sp`, and the same for `rc_layou
 | rc_step.raw | rc_step.sp, run by tests/test_raw.py in a temporary folder | a binary raw file of an RC step with a known answer |
 | rc_ac.raw, rc_ac_ascii.raw | the same run | raw files that the raw reader must refuse (complex, ASCII) |
 
+model_params_tt.json is written by model_params_tt.py (`python3 tests/cases/model_params_tt.py`).
+It is one parameter file of the real-number model, with the design's hand calculations in
+place of block simulations, as its note says.
+
 The raw files are waveforms, so they are written at test time and never committed.
 
 The damaged inputs (cut, garbled, reordered) are made from these inside the tests.
