@@ -104,6 +104,8 @@ ac dec 50 1 10meg
 let h = v(vout)/v(src)
 wrdata ac.txt h
 noise v(vout) vin_src dec 20 100 100k
+setplot noise1
+wrdata noise.txt onoise_spectrum
 setplot noise2
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms

@@ -227,7 +227,8 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        settled slope for the whole search (calibration deck at ss_cold, commit 79c72ff).
      - serious
      - The FSM holds a cal_en edge that comes inside the preset timer and starts the search
-       when the timer ends. N set again from the three corners (20.7).
+       when the timer ends. N set again from the three corners (20.7). The start-up bench at
+       tt then leaves codes 17 and 16 (drawn blocks extracted, commit ebcb9a6 with N = 20.7).
      - startup: code_first (edge inside the timer) against code_second; whole: f0 (cal_en
        after the timer)
    * - 34

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of the whole bench (schematic).
+"""Datasheet plots from the run folders of the whole bench and the model's records.
 
-    python3 doc/plot_datasheet.py build/signoff/mellow_quad/spec/whole
+    python3 doc/plot_datasheet.py build/signoff/mellow_quad/spec/whole [build/model]
 
-writes doc/response.png, doc/calibration.png and doc/tone.png. Needs matplotlib."""
+writes doc/response.png, doc/calibration.png, doc/tone.png and doc/noise.png, and with the
+records of make model doc/thd_model.png."""
 
 import sys
 from pathlib import Path
@@ -54,7 +55,7 @@ def calibration(runs):
     twin.set_ylabel("code")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_xlim(40, 300)
+    axes.set_xlim(550, 790)
     axes.set_title("Calibration at tt")
     figure.tight_layout()
     figure.savefig(ROOT / "doc/calibration.png", dpi=90)
@@ -81,10 +82,63 @@ def tone(runs):
     figure.savefig(ROOT / "doc/tone.png", dpi=90)
 
 
+def columns(path, names):
+    """Named columns of a whitespace table whose first line holds the names."""
+    lines = Path(path).read_text().splitlines()
+    if not lines:
+        raise SystemExit(f"{path}: empty")
+    header = lines[0].split()
+    if any(name not in header for name in names):
+        raise SystemExit(f"{path}: columns {header}, not {names}")
+    table = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
+    if table.ndim != 2 or table.shape[0] < 10 or table.shape[1] != len(header):
+        raise SystemExit(f"{path}: too few rows or a ragged table")
+    return [table[:, header.index(name)] for name in names]
+
+
+def noise(runs):
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        frequency, density = columns(runs / corner / "noise.txt", ["frequency", "onoise_spectrum"])
+        axes.loglog(frequency, density * 1e9, label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("nV/sqrt(Hz)")
+    axes.set_title("Output noise density at the calibrated code")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/noise.png", dpi=90)
+
+
+def thd_model(records):
+    figure, axes = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        path = records / corner / "thd_amplitude.csv"
+        rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+        header = rows[0].split(",")
+        if "amplitude_mvpp" not in header or "thd_dbc" not in header:
+            raise SystemExit(f"{path}: no amplitude_mvpp or thd_dbc column")
+        table = np.array([[float(value) for value in row.split(",")] for row in rows[1:]])
+        axes.plot(table[:, header.index("amplitude_mvpp")], table[:, header.index("thd_dbc")], marker=".",
+                  label=corner)
+    for level in (-40, -46):
+        axes.axhline(level, color="grey", linewidth=0.5)
+    axes.set_xlabel("input amplitude (mVpp), 2 kHz")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title("THD against amplitude, real-number model")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/thd_model.png", dpi=90)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: plot_datasheet.py RUNS_OF_THE_WHOLE_BENCH")
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: plot_datasheet.py RUNS_OF_THE_WHOLE_BENCH [RECORDS_OF_MAKE_MODEL]")
     runs = Path(sys.argv[1])
     response(runs)
     calibration(runs)
     tone(runs)
+    noise(runs)
+    if len(sys.argv) == 3:
+        thd_model(Path(sys.argv[2]))
