@@ -89,9 +89,9 @@ def values(log, names):
 STATE = "* state of the previous run\n"
 
 
-def last_point(raw_path):
+def last_point(raw_path, before=None):
     """Variable names with their kinds, and the values of the last point, of an ngspice raw
-    file of a transient, ASCII or binary."""
+    file of a transient, ASCII or binary. With before, the last point earlier than that time."""
     try:
         blob = Path(raw_path).read_bytes()
     except OSError as error:
@@ -113,20 +113,27 @@ def last_point(raw_path):
         values = np.frombuffer(data, dtype="<f8")
         if values.size < len(names) or values.size % len(names):
             raise BenchError(f"{raw_path} is cut off inside a point")
-        last = values[-len(names):]
+        points = values.reshape(-1, len(names))
     else:
         words = data.split()
         if len(words) < len(names) + 1 or len(words) % (len(names) + 1):
             raise BenchError(f"{raw_path} is cut off inside a point")
-        last = [float(word) for word in words[-len(names):]]
-    return names, last
+        points = np.array(words, dtype=object).reshape(-1, len(names) + 1)[:, 1:].astype(float)
+    if before is None:
+        return names, list(points[-1])
+    if names[0][0].lower() != "time":
+        raise BenchError(f"{raw_path} has no time scale, so no point before {before:g} s can be found")
+    earlier = np.flatnonzero(points[:, 0] < before)
+    if earlier.size == 0:
+        raise BenchError(f"{raw_path} has no point before {before:g} s")
+    return names, list(points[earlier[-1]])
 
 
-def with_state(deck, raw_path):
-    """The deck with .ic cards that put every node where an ASCII raw file left it, but for
-    the nodes that the deck's own voltage sources drive."""
+def with_state(deck, raw_path, before=None):
+    """The deck with .ic cards that put every node where a raw file left it (or where it was
+    just before a given time), but for the nodes that the deck's own voltage sources drive."""
     driven = {node.lower() for node in re.findall(r"(?im)^v\S*\s+(\S+)\s+0\s", deck)}
-    names, last = last_point(raw_path)
+    names, last = last_point(raw_path, before)
     cards = []
     for (name, kind), value in zip(names, last):
         node = re.fullmatch(r"v\((.*)\)", name)

@@ -3,8 +3,8 @@
 the 2 kHz tone at the code that the calibration left.
 
 The floating gates make a plain operating point unsolvable, so every run after the first
-starts from the state that the calibration left (.ic), holds preset again, and releases it
-through an RC before anything is measured. The tone run takes that state without uic:
+starts from the state that the calibration left (.ic) one cycle before cal_done, while preset
+still holds every gate, and releases preset through an RC before anything is measured. The tone run takes that state without uic:
 under uic ngspice starts the compact models' charges from zero, and the first step kicks
 every floating gate by tens of millivolts, which the gates then keep."""
 
@@ -186,6 +186,7 @@ def calibration_figures(setting):
     # The replica tail after the code step at the start of the second trial: its node
     # must have settled by the time the reset ends and the integration starts.
     figures = {
+        "done_s": done,
         "cal_cycles": (done - enable) / PERIOD,
         "code": code,
         "replica_az_residual_mv": residual * 1e3,
@@ -208,7 +209,10 @@ def main():
     code = int(figures["code"])
     held = setting.folder / "calibration.raw"
 
-    log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held))
+    # The code is final two cycles before cal_done, and preset falls on the edge of cal_done.
+    # The later runs start from a point before that edge, so their own RC lets the gates go.
+    before = figures.pop("done_s") - PERIOD
+    log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held, before))
     response = acresp.load(setting.folder / "ac.txt")
     figures["f0_hz"] = response.f0_hz()
     figures["f3db_hz"] = response.f3db_hz()
@@ -216,7 +220,7 @@ def main():
     figures["q"] = response.q()
     figures |= values(log, ["noise_uvrms"])
 
-    log = run(setting, "tone", with_state(tone_deck(setting, code), held))
+    log = run(setting, "tone", with_state(tone_deck(setting, code), held, before))
     figures |= tone.load(setting.folder / "tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
     figures["power_uw"] = values(log, ["isupply"])["isupply"] * setting.vdd * 1e6
 

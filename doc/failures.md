@@ -177,3 +177,13 @@ had pushed up by about three codes.
 Of 30 seeds with the drawn blocks extracted (make mc, commit 6cdfd36), seed 17 calibrated to
 code 18 with Q 0.38 and f0 6.81 kHz, and seed 21 to code 24 and 11.44 kHz. The cause is not
 found; the mismatch row is pending.
+
+## Small-signal runs started from released gates
+
+Once cal_en moved after the preset timer, the calibration run ended 3 us after cal_done, and
+preset falls on the same edge. The .ac and tone runs take their initial state from the end of
+that run, and their preset RC then started from 0 V, so the gates were never tied again after
+the restart. At ss_cold on the schematic the .ac found a state with the filter's gain at
+-83 dB at 1 Hz, while the tone run through the same state passed the tone at -0.03 dB
+(commit 3a980e6). The later runs now take the state one cycle before cal_done, with preset
+still high, as they did when the calibration ended inside the timer.
