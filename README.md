@@ -21,67 +21,50 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-Schematic figures from `make corners` on commit 631cee5 (units, buffers and replica from their
-schematics, array extracted, ladder at N = 21.0); extracted figures from `make typ` on commit
-ba2ee71 (units, buffers, replica and array extracted, the rest schematic) and from single
-bench runs on commit 6cdfd36. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives
-wcs), ff_hot (1.32 V, 70 C, passives bcs). The sign-off run in CI repeats every row at every
-corner on the extracted blocks. Its run on a clean clone of commit b677094 (`.ci/run`, 35
-minutes on 8 cores, 220 CPU-minutes) ended `SIGNOFF FAIL`, because f0 at ss_cold was not yet
-on the pending list. With the drawn blocks extracted it gave f0 10.10, 12.12 and 9.77 kHz
-(codes 18, 31 and 16), Q 0.710, 0.700 and 0.727, noise 119.8, 89.8 and 141.3 uVrms, THD -61.9,
--65.5 and -62.6 dBc, phase margin 77.4, 79.0 and 75.1 deg, and a start-up error of 1.86, 1.58
-and 2.98 mV at tt, ss_cold and ff_hot. The f0 row at ss_cold and the ten-seed mismatch row
-(seeds 5 and 8 at 10.52 and 10.60 kHz) missed; both are now pending.
+Figures of the whole-filter bench (calibration with the FSM in d_cosim, then .ac, .noise and
+the 2 kHz tone) at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V,
+70 C, passives bcs), with the unit, both buffers, the replica and the capacitor array from
+their extracted layouts and the rest from schematics. They come from `signoff sim
+signoff/mellow_quad.toml whole --samples 0 --at ibias=100n` on commit c5fc2e5. The ten seeds
+and both ibias points come from the same bench on commit acfff36, whose .ac still started from
+the state after the preset release (at tt that read 9.86 kHz where c5fc2e5 reads 9.88 kHz).
+Stability, start-up and the model are in the datasheet with their runs.
 
-| row | limit | tt schematic | tt extracted | ss_cold schematic | ff_hot schematic |
-|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.81 kHz (code 16) | 10.10 kHz (code 18) | 10.56 kHz (code 20) | 9.94 kHz (code 16) |
-| -3 dB point | | 9.80 kHz | 10.14 kHz | 10.27 kHz | 10.17 kHz |
-| Q (own row) | 0.672 to 0.742 | 0.706 | 0.710 | 0.687 | 0.723 |
-| f0 and Q with ibias at 80 and 125 nA (own rows) | as above | 10.40 kHz, 0.717 (code 31); 9.81 kHz, 0.699 (code 8) | | | |
-| f0 over mismatch seeds | 9.5 to 10.5 kHz | | 30 seeds: sigma 2.24% over 28, 7 outside | | |
-| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 | 226.3 |
-| supply power, calibration off | at most 3.6 uW | 1.84 uW | 1.84 uW | 1.61 uW | 2.18 uW |
-| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.3 dBc | -61.9 dBc | -61.6 dBc | -62.9 dBc |
-| HD2, HD3 | | -64.8, -63.8 dBc | -65.1, -64.8 dBc | -65.4, -63.9 dBc | -65.3, -66.6 dBc |
-| vout DC minus vcm in the tone run | | -0.14 mV | -0.20 mV | -0.09 mV | -0.25 mV |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.7 uVrms | 119.8 uVrms | 104.2 uVrms | 141.3 uVrms |
-| gain at 100 kHz | at most -30 dB | -39.3 dB | -38.8 dB | -37.5 dB | -39.6 dB |
-| phase margin, worst loop | at least 60 deg | 77.3 deg | 77.4 deg | 78.5 deg | 75.0 deg |
-| vout error 4 to 5 ms after a supply ramp | at most 30 mV | | 1.86 mV | | 2.98 mV (extracted) |
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.88 kHz (code 17) | 9.75 kHz (code 17) | 10.35 kHz (code 19) |
+| -3 dB point | | 9.92 kHz | 9.56 kHz | 10.64 kHz |
+| Q (project row) | 0.672 to 0.742 | 0.710 | 0.692 | 0.727 |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.26 kHz (code 31), 9.67 kHz (code 8) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.62 to 10.12 kHz, sigma 1.87% | | |
+| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
+| supply power, calibration off | at most 3.6 uW | 1.84 uW | 1.61 uW | 2.18 uW |
+| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.4 dBc | -59.7 dBc | -64.2 dBc |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.3 uVrms | 108.9 uVrms | 136.7 uVrms |
+| gain at 100 kHz | at most -30 dB | -39.2 dB | -38.8 dB | -38.9 dB |
 
-
-Only `SIGNOFF PASS` is signed off. The run ends `SIGNOFF OPEN`: everything that fails is on
-the pending list, signoff/pending, which says why. Open now: the mismatch row (sigma 2.24%
-over 30 seeds, two seeds far off), the drift of the floating gates over seconds, a code that
-differs between a calibration at wake and a later one, the VDBAs' own wiring and the bias,
-ladder and comparator not drawn, and the model's comparison with the transistors, which
-comes next. The logic bench around the model's replica and comparator reads `failures = 0`
-over 98 cases (doc/model.md).
-
-The calibration FSM goes through the stock OpenROAD flow on ihp-sg13g2 (`make flow`). Routed,
-it has no routing, antenna, electrical or DRC violation, and its worst slack with a 5% derate
-is 698.72 ns for setup at the slow corner and 0.0905 ns for hold at the fast corner (commit
-aaac507). flow/README.md describes the run and what it leaves out.
+Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
+signoff/pending lists what is still open, with the reason for each.
 
 ## Use
 
-| command | what it does |
-|---|---|
-| `make typ` | one whole-filter run at tt and 100 nA: calibration with the FSM in d_cosim, then .ac, .noise and the 2 kHz tone (about 5 minutes) |
-| `make test` | the script and logic tests, then the whole sign-off; this is what CI runs |
-| `make corners`, `make mc` | the whole filter at every corner (about 5 minutes on 8 cores), and with thirty fixed mismatch seeds at tt (31 minutes, 196 CPU-minutes) |
-| `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row (about 5 minutes) |
-| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, then its worst slack and violation count (about 2 minutes) |
-| `python3 model/run.py PARAMS.json` | the real-number model: one calibration from reset, then f0, the -3 dB point and Q (about 3 s) |
-| `python3 model/records.py PARAMS.json --out DIR` | the model's THD and calibration records as CSV and a plot (about 4 minutes) |
+`make typ` runs the whole filter once at tt and 100 nA and prints every figure (about 9
+minutes). `make test` runs the script and logic tests, draws and checks the layout, and then
+the whole sign-off, which is what CI runs (about 30 minutes on 8 cores).
+
+| target | what it writes | time on 8 cores |
+|---|---|---|
+| `make corners` | the whole filter at the three corners, into build/signoff/mellow_quad/spec | about 12 minutes |
+| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten) | about 45 minutes |
+| `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model | MODEL_TIME |
+| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | about 2 minutes |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, OpenROAD and Yosys
 with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, Matplotlib and pytest, and
-the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into
-a venv of the checkout and runs `make test`.
+the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages into a venv of
+the checkout and runs `make test`.
 
 No own script of the two IHP rules that the specification names (LU.b and the wide-line
 spacing) is written, because the DRC in signoff runs the kit's KLayout deck with its FEOL,

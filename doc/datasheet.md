@@ -92,48 +92,61 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 ## Characteristics
 
-| parameter | tt schematic | tt extracted | ss_cold schematic | ff_hot schematic | unit |
-|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.81 | 10.10 | 10.56 | 9.94 | kHz |
-| -3 dB point after calibration | 9.80 | 10.14 | 10.27 | 10.17 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.706 | 0.710 | 0.687 | 0.723 | |
-| calibrated code | 16 | 18 | 20 | 16 | |
-| calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.84 | 1.84 | 1.61 | 2.18 | uW |
-| THD, 150 mVpp at 2 kHz | -61.3 | -61.9 | -61.6 | -62.9 | dBc |
-| output noise, 100 Hz to 100 kHz | 121.7 | 119.8 | 104.2 | 141.3 | uVrms |
-| gain at 100 kHz, from 1 kHz | -39.3 | -38.8 | -37.5 | -39.6 | dB |
-| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.3 | 77.4 | 78.5 | 75.0 | deg |
-| replica output still moving at the end of auto-zero | 0.82 | 0.28 | 0.07 | 1.71 | mV per 2 cycles |
+Each figure names its netlist. "extracted" is the filter with the unit, both buffers, the
+replica and the capacitor array from their extracted layouts and the rest from schematics,
+as signoff judges it; "schematic" has every block from its schematic, with estimated wire
+loads. Both come from `signoff sim signoff/mellow_quad.toml whole --samples 0 --at ibias=100n`
+on commit c5fc2e5 (add `--schematic` for the second). The ladder ratio is set for the drawn
+blocks, whose parasitics slow both the replica and the filter, so on the schematic the search
+ends three to five codes lower and f0 sits 4 to 7% low. The model column is the real-number
+model's calibrated f0 from the model bench (see Model).
 
-With ibias at 80 nA the calibration leaves 10.40 kHz at code 31 and Q 0.717; at 125 nA it
-leaves 9.81 kHz at code 8 and Q 0.699 (schematic).
+| parameter | tt extracted | ss_cold extracted | ff_hot extracted | tt schematic | ss_cold schematic | ff_hot schematic | unit |
+|---|---|---|---|---|---|---|---|
+| f0 after calibration (-90 degree point) | 9.88 | 9.75 | 10.35 | 9.35 | 9.39 | 9.68 | kHz |
+| -3 dB point after calibration | 9.92 | 9.56 | 10.64 | 9.39 | 9.21 | 9.93 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.710 | 0.693 | 0.725 | |
+| calibrated code | 17 | 17 | 19 | 13 | 14 | 14 | |
+| calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
+| supply power, calibration off | 1.84 | 1.61 | 2.18 | 1.84 | 1.61 | 2.18 | uW |
+| THD, 150 mVpp at 2 kHz | -61.4 | -59.7 | -64.2 | -60.1 | -58.9 | -62.4 | dBc |
+| HD2, HD3 | -64.7, -64.2 | -63.6, -62.1 | -66.7, -67.9 | -63.9, -62.5 | -63.2, -61.0 | -65.0, -65.9 | dBc |
+| vout DC minus vcm in the tone run | -0.20 | -0.14 | -0.34 | -0.15 | -0.10 | -0.29 | mV |
+| output noise, 100 Hz to 100 kHz | 121.3 | 108.9 | 136.7 | 128.1 | 113.4 | 146.9 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.2 | -38.8 | -38.9 | -40.5 | -39.8 | -40.3 | dB |
+| replica output still moving at the end of auto-zero | 0.49 | 0.06 | 1.13 | 0.91 | 0.23 | 1.72 | mV per 2 cycles |
+| model f0 after calibration, and its error | MODEL_TT | MODEL_SS | MODEL_FF | | | | kHz, % |
 
-The schematic figures come from `make corners` on commit 631cee5, with the units, buffers and
-replica from their schematics and the capacitor array extracted, and with the ladder then at
-N = 21.0. The extracted ones come from `make typ` on commit ba2ee71, with the units, buffers,
-replica and array extracted and the rest from schematics. The sign-off run on a clean clone
-of commit b677094, on the same extracted blocks, gave f0 12.12 kHz at ss_cold (code 31, the
-top of the range) and 9.77 kHz at ff_hot; the ss_cold figure misses and is pending.
+With ibias at 80 nA the calibration leaves 10.26 kHz at code 31 and Q 0.726; at 125 nA it
+leaves 9.67 kHz at code 8 and Q 0.704 (extracted, the same bench with `--at ibias=80n,125n` on
+commit acfff36).
+
+Phase margins of every loop with its real load (stability bench, extracted) were 77.4, 79.0
+and 75.1 degrees at tt, ss_cold and ff_hot in the sign-off run of commit b677094. Neither the
+loops nor their loads have changed since.
 
 ### Mismatch
 
-`make mc` (30 fixed seeds at tt, drawn blocks extracted, commit 6cdfd36, 31 minutes on
-8 cores, 196 CPU-minutes) left f0 between 6.81 and 11.44 kHz, seven seeds outside 9.5 to
-10.5 kHz. Seed 17 calibrated to code 18 with Q 0.38, and seed 21 to code 24 and 11.44 kHz;
-their causes are not found. The other 28 seeds have a mean of 10.17 kHz and a sigma of 2.24%,
-against the 1.67% that three sigma inside the limit needs. The unit's own gm has a sigma of
-1.04% over 20 seeds (unit alone, schematic).
+The ten seeds that CI runs (tt, extracted, commit acfff36) calibrate to codes 16 to 18 and
+leave f0 between 9.62 and 10.12 kHz, a mean of 9.85 kHz and a sigma of 1.87%, against the 1.67%
+that three sigma inside the limit would need. `make mc` (30 seeds) was last run on commit
+6cdfd36, before the calibration moved behind the preset timer: it gave a sigma of 2.24% over
+28 seeds, and two seeds far off (17 with Q 0.38 at 6.81 kHz, 21 at code 24 and 11.44 kHz) whose
+cause was not found. It has not been run since. The unit's own gm has a sigma of 1.04% over 20
+seeds (unit alone, schematic).
 
 ### Start-up
 
 The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us and runs the
-FSM in d_cosim; preset falls on the FSM's own edge 511.3 cycles after rst_n. The clock runs
-only while the FSM has work, and the bench says so. vout sits 1.86 mV from vcm at tt and
-2.98 mV at ff_hot 4 to 5 ms after the ramp (drawn blocks extracted, commit 6cdfd36), and a run
-started with both Z nodes at vdd leaves that state within 170 us. A 500 ms run at ff_hot on
-the first cut's cells peaked at 30.0 mV, 124 ms after the release, which is the drift of
-design review row 36.
+FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the FSM holds it
+and starts the search when the timer ends. Preset then stays high until that search is done,
+736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. A second
+calibration 1.5 ms later, after the sensor's DC level has stepped from 0 to 0.6 V, leaves
+code 16 where the first left 17. The clock runs only while the FSM has work, and the bench
+says so. vout sits 1.89 mV from vcm 4 to 5 ms after the ramp at tt (extracted, commit
+ebcb9a6 with the ladder of acfff36), and a run started with both Z nodes at vdd leaves that
+state within 170 us. A 500 ms run at ff_hot on the first cut's cells peaked at 30.0 mV,
+124 ms after the release, which is the drift of design review row 36.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -141,7 +154,7 @@ design review row 36.
 
 ![Output spectrum of the 2 kHz tone at tt](tone.png)
 
-The three plots above are written by doc/plot_datasheet.py from the run folders of the whole bench in the sign-off run of commit d2dd5f9, the first cut; they were not redrawn for this cut.
+PLOTS_NOTE
 
 ## Crossings
 
