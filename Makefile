@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml
 
-.PHONY: typ corners mc gds merged layout test
+.PHONY: typ corners mc model gds merged layout test
 
 # signoff sim exits 1 both for a missed row and for a run that gave no value. Only the
 # second is an error here; a missed row stays in the printed table.
@@ -26,6 +26,21 @@ corners:
 # thirty fixed-seed mismatch samples at tt (CI runs ten)
 mc:
 	@$(call sim_report,whole --corner tt --samples 30 --at ibias=100n,mc)
+
+# The model bench at every corner, then the model's long records from each corner's parameters.
+# records.py gets absolute paths, because under a relative --out it does not find its own runs.
+MODEL_RUNS := build/model/runs
+model:
+	@$(call sim_report,model --samples 0 --out $(MODEL_RUNS),model)
+	@if [ -f model/records.py ]; then \
+		for params in $(MODEL_RUNS)/spec/model/*/params.json; do \
+			corner=$$(basename $$(dirname $$params)); \
+			$(PYTHON) model/records.py $$(realpath $$params) --out $(CURDIR)/build/model/$$corner || exit 1; \
+			echo "model records for $$corner in build/model/$$corner"; \
+		done; \
+	else \
+		echo "model/records.py does not exist, so no records were written"; \
+	fi
 
 # every layout script, each into build/NAME.gds
 gds:

@@ -18,11 +18,11 @@ from measure import MeasureError, acresp, wrdata
 MID_CODE = 16
 
 
-def startup_deck(setting):
+def startup_deck(setting, code=MID_CODE):
     return setting.preamble("power-up with preset held") + supplies(setting) + f"""
 vin_src src 0 pwl(0 0 20u 0.6)
 rsrc src vin 10k
-{static_controls(MID_CODE, "held")}
+{static_controls(code, "held")}
 {CORE}
 .control
 set filetype=binary
@@ -33,11 +33,11 @@ write startup.raw
 """
 
 
-def ac_deck(setting):
-    return setting.preamble("ac at mid-scale code") + supplies(setting, ramp=False) + f"""
+def ac_deck(setting, code=MID_CODE):
+    return setting.preamble(f"ac at code {code}") + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
-{static_controls(MID_CODE, "falling")}
+{static_controls(code, "falling")}
 {CORE}
 {STATE}
 .control

@@ -2,10 +2,11 @@
 
 We require the layout that ngspice writes when both `set wr_singlescale` and
 `set wr_vecnames` are in effect. The first line names the columns, the scale
-(time or frequency) comes once as the first column, and every following line
-holds one number per name. An .ac file writes every vector as a complex pair,
-real part then imaginary part under the same name, and its frequency as one
-real column. A transient file has one column per vector. For example, after
+(time, frequency, or v-sweep for a DC sweep of a voltage source) comes once as
+the first column, and every following line holds one number per name. An .ac
+file writes every vector as a complex pair, real part then imaginary part under
+the same name, and its frequency as one real column. A transient or DC file has
+one column per vector. For example, after
 `wrdata ac.txt v(in) v(out)`:
 
      frequency         v(in)             v(in)             v(out)            v(out)
@@ -27,7 +28,7 @@ import numpy as np
 from measure import MeasureError
 
 MIN_ROWS = 2
-SCALES = {"ac": "frequency", "tran": "time"}
+SCALES = {"ac": "frequency", "tran": "time", "dc": "v-sweep"}
 NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d{2,3}")
 NON_FINITE = re.compile(r"[-+]?(nan|inf|infinity)", re.IGNORECASE)
 

@@ -45,6 +45,19 @@ def test_transient_columns_stay_real():
     assert data.vectors[0][0] == pytest.approx(5.9994157494e-01)
 
 
+def test_dc_sweep_columns_stay_real(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v-sweep           i(vout)          \n"
+                    "-1.0000000000e-02 -4.6800000000e-09 \n"
+                    " 1.0000000000e-02  4.6900000000e-09 \n")
+    data = read(path, "dc")
+    assert data.scale_name == "v-sweep"
+    assert list(data.scale) == [-0.01, 0.01]
+    assert data.vectors[0][1] == pytest.approx(4.69e-9)
+    with pytest.raises(WrdataError, match="must start with 'time'"):
+        read(path, "tran")
+
+
 def test_both_commands_accept_the_good_files():
     for kind, path in (("ac", AC_FILE), ("tran", TONE_FILE)):
         result = run_cli(kind, path)

@@ -66,6 +66,7 @@ ladder and comparator not drawn, and the model, logic bench and FSM flow, which 
 | `make test` | the script and logic tests, then the whole sign-off; this is what CI runs |
 | `make corners`, `make mc` | the whole filter at every corner (about 5 minutes on 8 cores), and with thirty fixed mismatch seeds at tt (31 minutes, 196 CPU-minutes) |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row (about 5 minutes) |
+| `make model` | the model bench at every corner: block simulations into a parameter file, the calibration blocks' own search with the FSM, the filter's .ac at the code found, and the model's f0 against it; then the model's long records from each corner's parameters into build/model/CORNER |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, Python 3 with NumPy and
