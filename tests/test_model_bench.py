@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
-import model  # noqa: E402
+import model_bench as model  # noqa: E402
 from filterbench import CORE, BenchError, Setting  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
