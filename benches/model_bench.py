@@ -217,7 +217,8 @@ xa2 0 c2 0 0 cap_array
 * this node, so any other level would be stored as an input offset.
 vhold cr 0 {level(True)}
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
-xrep t1 cr vbn vbp code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
+xrb vbn vbpr vdd 0 replica_bias
+xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
 xa3 0 0 cr 0 cap_array
 xcmp cr th clk preset en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -275,7 +276,8 @@ ven en 0 {{vdd}}
 vstep step 0 {{vdd}}
 vrst rst 0 0
 {code_sources(setting, MID_CODE)}
-xrep t1 cr vbn vbp code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrb vbn vbpr vdd 0 replica_bias
+xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 
 .control
 {''.join(steps)}
@@ -337,7 +339,8 @@ vclk clks 0 0
 rclk clks clk 1k
 xbias ibias vbn vbnb vbp vdd 0 bias
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
-xrep t1 cr vbn vbp code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrb vbn vbpr vdd 0 replica_bias
+xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 xcap 0 0 cr 0 cap_array
 xcmp cr th clk az en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -432,17 +435,18 @@ def comparator_offset(setting):
 
 # Calibration on transistors
 
-# The filter is left out of the calibration run to keep the bench short, and that moves the code.
-# The filter's folding sources load vbp, which then recovers more slowly from the kick of the
-# replica's power-up, so the auto-zero stores the N gates higher and the ramps come out lower (at tt
-# by 0.1 mV and 1.4 to 1.7%). The whole bench's calibration deck, drawn blocks extracted, ended at
-# codes 15, 15 and 17 at tt, ss_cold and ff_hot, where this run ends at 14, 15 and 15.
+# The filter is left out of the calibration run to keep the bench short. It shares only the
+# tail line with the replica, whose folding line is its own (replica_bias). Before that line
+# existed, the replica's power-up kicked the filter's vbp, and this run ended one to two codes
+# away from the whole bench's; with it, both end at codes 17 and 18 at tt and ss_cold (drawn
+# blocks extracted, N = 21.4).
 CALIBRATION_CORE = """
 .subckt calibration_core vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4
 + preset az rst step strobe cal_pwr cmp vdd vss
 xbias ibias vbn vbnb vbp vdd vss bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
-xrep t1 cr vbn vbp code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
+xrb vbn vbpr vdd vss replica_bias
+xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
 xcap c1 c2 cr vss cap_array
 * C1, C2 and the output rest at the input's DC level, where the quiet filter holds them

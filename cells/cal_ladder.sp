@@ -7,8 +7,8 @@
 xen en enb vdd vss inv_lv
 
 * string, 1 uA while enabled
-xr1 t1 vrefl vss rppd w=0.5u l=22.33u $ step, 11.62 kOhm
-xr2 th t1 vss rppd w=0.5u l=440.1u $ 228.9 kOhm: (r1 + r2)/r1 = N = 20.7 for the replica's two units, set from the calibrated f0 at the three corners with the drawn blocks extracted
+xr1 t1 vrefl vss rppd w=0.5u l=21.60u $ step, 11.24 kOhm
+xr2 th t1 vss rppd w=0.5u l=440.83u $ 229.3 kOhm: (r1 + r2)/r1 = N = 21.4 for the replica's two units, set from the calibrated f0 at the three corners with the drawn blocks extracted
 xr3 top th vss rppd w=0.5u l=277.5u $ 144.3 kOhm puts th at 0.625 of the string, 0.70 V
 
 * enable switch above both taps, so its resistance never reaches the ratio

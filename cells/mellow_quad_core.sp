@@ -13,7 +13,8 @@ xl2 z2 c2 vss lead_res
 xcap c1 c2 cr vss cap_array
 
 * calibration
+xrb vbn vbpr vdd vss replica_bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
-xrep t1 cr vbn vbp code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
+xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
 .ends mellow_quad_core

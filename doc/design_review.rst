@@ -279,3 +279,15 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - minor
      - None yet.
      - buffer and whole at ff_hot
+   * - 41
+     - The calibration found a different code with the filter present than with the
+       calibration blocks alone: 15 and 14 at tt, 17 and 15 at ff_hot (whole bench's
+       calibration deck against the model bench's, drawn blocks extracted, N = 19.9). The
+       replica's power switch kicks its folding line, and on vbp, with the filter's folding
+       sources on it, the kick was still 3 mV off when auto-zero ended, so the stored N gates
+       sat 0.1 mV high and every ramp came out 1.4 to 1.7% low at tt. This was also most of the
+       tracking error between ff_hot and the other corners.
+     - serious
+     - The replica's folding sources hang on a line of their own (cells/replica_bias.sp), the
+       same 68 nA diode as vbp. N set again (21.4).
+     - whole: f0 at every corner; model: code_transistor against the whole bench's code

@@ -83,6 +83,7 @@ cal_done rises 226 cycles after the cal_en edge at the pin.
 | phase-lead resistor | cells/lead_res.sp | 160 kOhm rppd | z c vss |
 | capacitor array | cells/cap_array.sp | C1, C2 (8 units), CR (1 unit), dummies | c1 c2 cr vss |
 | bias | cells/bias.sp | tail line with a follower-lifted reference and its compensation capacitor, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
+| replica folding line | cells/replica_bias.sp | the vbp diode and its 68 nA copy again, for the replica alone | vbn vbpr vdd vss |
 | ladder | cells/cal_ladder.sp | rppd string, enable switch | vrefl vrefh t1 th en vdd vss |
 | comparator | cells/strongarm.sp | auto-zeroed preamplifier, StrongARM latch, SR latch | inp inn clk az en q vdd vss |
 | analog core | cells/mellow_quad_core.sp | the above, wired | the IP's analog ports and the FSM's controls |

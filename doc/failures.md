@@ -187,3 +187,13 @@ the restart. At ss_cold on the schematic the .ac found a state with the filter's
 -83 dB at 1 Hz, while the tone run through the same state passed the tone at -0.03 dB
 (commit 3a980e6). The later runs now take the state one cycle before cal_done, with preset
 still high, as they did when the calibration ended inside the timer.
+
+## Replica power-up kicked the filter's folding line
+
+The model bench's first version left the filter out of its calibration run to save time, on
+the view that the filter shares only settled bias lines with the replica. The two runs did
+not agree: codes 14, 15 and 15 without the filter against 15, 15 and 17 with it at tt,
+ss_cold and ff_hot (N = 19.9, drawn blocks extracted). The replica's power switch kicks every
+gate on its folding line, and vbp, loaded by the filter's folding sources, was still 3 mV off
+when auto-zero ended. The replica now has its own folding line (cells/replica_bias.sp), and
+N was set again.
