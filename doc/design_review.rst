@@ -291,3 +291,14 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - The replica's folding sources hang on a line of their own (cells/replica_bias.sp), the
        same 68 nA diode as vbp. N set again (21.4).
      - whole: f0 at every corner; model: code_transistor against the whole bench's code
+   * - 42
+     - Mismatch seeds far off. In the sign-off run of 04d5186, seeds 2 and 4 of ten
+       calibrate to codes 30 and 21 (12.57 and 10.93 kHz): on seed 2 the replica's ramp grows
+       6% from code 16 to 31 where its tail grows 38%, so each higher trial still looks slow
+       and the search runs up the range. Seed 1 calibrates to code 17 but its filter reads
+       7.80 kHz with Q 0.60. The earlier 30-seed run (6cdfd36) had two such seeds as well.
+     - serious
+     - Open. The replica's saturation points at folding sources that mismatch starves, as in
+       row 37; more folding current in the drawn unit and replica is the likely cure. Seed 1 is
+       not yet traced.
+     - whole: f0_mismatch (signoff/pending)

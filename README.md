@@ -21,43 +21,52 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-Figures of the whole-filter bench (calibration with the FSM in d_cosim, then .ac, .noise and
-the 2 kHz tone) at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V,
-70 C, passives bcs), with the unit, both buffers, the replica and the capacitor array from
-their extracted layouts and the rest from schematics. They come from `signoff sim
-signoff/mellow_quad.toml whole --samples 0 --at ibias=100n` on commit c5fc2e5. The ten seeds
-and both ibias points come from the same bench on commit acfff36, whose .ac still started from
-the state after the preset release (at tt that read 9.86 kHz where c5fc2e5 reads 9.88 kHz).
-Stability, start-up and the model are in the datasheet with their runs.
+Figures of the sign-off run on a clean clone of commit 04d5186 (`.ci/run`, 36 minutes on 8
+cores, 211 CPU-minutes), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
+ff_hot (1.32 V, 70 C, passives bcs). The unit, both buffers, the replica and the capacitor
+array come from their extracted layouts and every other block from its schematic. That run
+ended `SIGNOFF FAIL`, on the ten-seed mismatch row, which is now pending, and on the
+start-up figure, which signoff took for a value in the wrong unit because it is so small;
+the bench now says that the figure is printed as it is.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.88 kHz (code 17) | 9.75 kHz (code 17) | 10.35 kHz (code 19) |
-| -3 dB point | | 9.92 kHz | 9.56 kHz | 10.64 kHz |
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.87 kHz (code 17) | 9.98 kHz (code 18) | 9.96 kHz (code 17) |
+| -3 dB point | | 9.92 kHz | 9.76 kHz | 10.24 kHz |
 | Q (project row) | 0.672 to 0.742 | 0.710 | 0.692 | 0.727 |
-| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.26 kHz (code 31), 9.67 kHz (code 8) | | |
-| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.62 to 10.12 kHz, sigma 1.87% | | |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.27 kHz (code 31), 9.98 kHz (code 9) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 7.80 to 12.57 kHz, three seeds outside (pending) | | |
 | cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
-| supply power, calibration off | at most 3.6 uW | 1.84 uW | 1.61 uW | 2.18 uW |
-| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.4 dBc | -59.7 dBc | -64.2 dBc |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.3 uVrms | 108.9 uVrms | 136.7 uVrms |
-| gain at 100 kHz | at most -30 dB | -39.2 dB | -38.8 dB | -38.9 dB |
+| supply power, calibration off | at most 3.6 uW | 1.91 uW | 1.67 uW | 2.26 uW |
+| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.4 dBc | -60.3 dBc | -63.2 dBc |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.4 uVrms | 107.6 uVrms | 139.8 uVrms |
+| gain at 100 kHz | at most -30 dB | -39.2 dB | -38.4 dB | -39.6 dB |
+| buffer gain Vw/Vz | at least 0.95 | 0.9993 to 1.0014 over the corners | | |
+| low-frequency corner at 70 C | at most 20 Hz | | | 0.26 Hz |
+| phase margin, worst loop | at least 60 deg | 77.4 deg | 79.0 deg | 75.1 deg |
+| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.23 mV | 0.26 mV | 0.39 mV |
+| model's calibrated f0 against the transistors' | at most 2% | 1.36% | 1.16% | 1.52% |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
+| FSM through OpenROAD: setup and hold slack, violations | at least 0 ns, 0 | 698.72 ns, 0.0905 ns, 0 | | |
+
+Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
-signoff/pending lists what is still open, with the reason for each.
+signoff/pending lists what is still open, with the reason for each: the mismatch row, the
+floating-gate drift over seconds, and the blocks not yet drawn.
 
 ## Use
 
 `make typ` runs the whole filter once at tt and 100 nA and prints every figure (about 9
 minutes). `make test` runs the script and logic tests, draws and checks the layout, and then
-the whole sign-off, which is what CI runs (about 30 minutes on 8 cores).
+the whole sign-off, which is what CI runs (36 minutes on 8 cores).
 
 | target | what it writes | time on 8 cores |
 |---|---|---|
 | `make corners` | the whole filter at the three corners, into build/signoff/mellow_quad/spec | about 12 minutes |
 | `make mc` | thirty fixed mismatch seeds at tt (CI runs ten) | about 45 minutes |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
-| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model | MODEL_TIME |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 21 minutes and 29 CPU-minutes on a clean clone of commit 04d5186 (the bench's three corners in parallel, then the records one corner after another) |
 | `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | about 2 minutes |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),

@@ -95,46 +95,50 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 Each figure names its netlist. "extracted" is the filter with the unit, both buffers, the
 replica and the capacitor array from their extracted layouts and the rest from schematics,
-as signoff judges it; "schematic" has every block from its schematic, with estimated wire
-loads. Both come from `signoff sim signoff/mellow_quad.toml whole --samples 0 --at ibias=100n`
-on commit c5fc2e5 (add `--schematic` for the second). The ladder ratio is set for the drawn
-blocks, whose parasitics slow both the replica and the filter, so on the schematic the search
-ends three to five codes lower and f0 sits 4 to 7% low. The model column is the real-number
-model's calibrated f0 from the model bench (see Model).
+as signoff judges it. These come from the sign-off run on a clean clone of commit 04d5186.
+"schematic" has every block from its schematic, with estimated wire loads, from `signoff sim
+signoff/mellow_quad.toml whole --samples 0 --at ibias=100n --schematic` on the same commit.
+The ladder ratio is set for the drawn blocks, whose parasitics slow both the replica and the
+filter, so on the schematic the search ends three to five codes lower and f0 sits 3 to 6%
+low. The model rows are the real-number model's, from the model bench in the same sign-off
+run.
 
 | parameter | tt extracted | ss_cold extracted | ff_hot extracted | tt schematic | ss_cold schematic | ff_hot schematic | unit |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.88 | 9.75 | 10.35 | 9.35 | 9.39 | 9.68 | kHz |
-| -3 dB point after calibration | 9.92 | 9.56 | 10.64 | 9.39 | 9.21 | 9.93 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.710 | 0.693 | 0.725 | |
-| calibrated code | 17 | 17 | 19 | 13 | 14 | 14 | |
+| f0 after calibration (-90 degree point) | 9.87 | 9.98 | 9.96 | 9.44 | 9.68 | 9.41 | kHz |
+| -3 dB point after calibration | 9.92 | 9.76 | 10.24 | 9.50 | 9.47 | 9.66 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.712 | 0.692 | 0.726 | |
+| calibrated code | 17 | 18 | 17 | 14 | 15 | 13 | |
 | calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.84 | 1.61 | 2.18 | 1.84 | 1.61 | 2.18 | uW |
-| THD, 150 mVpp at 2 kHz | -61.4 | -59.7 | -64.2 | -60.1 | -58.9 | -62.4 | dBc |
-| HD2, HD3 | -64.7, -64.2 | -63.6, -62.1 | -66.7, -67.9 | -63.9, -62.5 | -63.2, -61.0 | -65.0, -65.9 | dBc |
-| vout DC minus vcm in the tone run | -0.20 | -0.14 | -0.34 | -0.15 | -0.10 | -0.29 | mV |
-| output noise, 100 Hz to 100 kHz | 121.3 | 108.9 | 136.7 | 128.1 | 113.4 | 146.9 | uVrms |
-| gain at 100 kHz, from 1 kHz | -39.2 | -38.8 | -38.9 | -40.5 | -39.8 | -40.3 | dB |
-| replica output still moving at the end of auto-zero | 0.49 | 0.06 | 1.13 | 0.91 | 0.23 | 1.72 | mV per 2 cycles |
-| model f0 after calibration, and its error | MODEL_TT | MODEL_SS | MODEL_FF | | | | kHz, % |
+| supply power, calibration off | 1.91 | 1.67 | 2.26 | 1.91 | 1.67 | 2.26 | uW |
+| THD, 150 mVpp at 2 kHz | -61.4 | -60.3 | -63.2 | -60.7 | -59.5 | -61.9 | dBc |
+| HD2, HD3 | -64.7, -64.2 | -64.0, -62.6 | -65.5, -66.9 | -64.3, -63.1 | -63.6, -61.6 | -64.5, -65.3 | dBc |
+| vout DC minus vcm in the tone run | -0.22 | -0.15 | -0.42 | -0.16 | -0.11 | -0.37 | mV |
+| output noise, 100 Hz to 100 kHz | 121.4 | 107.6 | 139.8 | 127.4 | 111.6 | 149.0 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.2 | -38.4 | -39.6 | -40.3 | -39.3 | -40.8 | dB |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.4 | 79.0 | 75.1 | | | | deg |
+| vout error 4 to 5 ms after a supply ramp | 0.23 | 0.26 | 0.39 | | | | mV |
+| replica output still moving at the end of auto-zero | 0.32 | 0.06 | 0.65 | 0.72 | 0.22 | 1.14 | mV per 2 cycles |
+| model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
+| model bench, transistors: code, and f0 after calibration | 17, 9.87 | 18, 9.98 | 17, 9.95 | | | | kHz |
+| model's f0 error (at most 2%) | 1.36 | 1.16 | 1.52 | | | | % |
 
-With ibias at 80 nA the calibration leaves 10.26 kHz at code 31 and Q 0.726; at 125 nA it
-leaves 9.67 kHz at code 8 and Q 0.704 (extracted, the same bench with `--at ibias=80n,125n` on
-commit acfff36).
-
-Phase margins of every loop with its real load (stability bench, extracted) were 77.4, 79.0
-and 75.1 degrees at tt, ss_cold and ff_hot in the sign-off run of commit b677094. Neither the
-loops nor their loads have changed since.
+With ibias at 80 nA the calibration leaves 10.27 kHz at code 31 and Q 0.726; at 125 nA it
+leaves 9.98 kHz at code 9 and Q 0.703 (extracted, same run).
 
 ### Mismatch
 
-The ten seeds that CI runs (tt, extracted, commit acfff36) calibrate to codes 16 to 18 and
-leave f0 between 9.62 and 10.12 kHz, a mean of 9.85 kHz and a sigma of 1.87%, against the 1.67%
-that three sigma inside the limit would need. `make mc` (30 seeds) was last run on commit
-6cdfd36, before the calibration moved behind the preset timer: it gave a sigma of 2.24% over
-28 seeds, and two seeds far off (17 with Q 0.38 at 6.81 kHz, 21 at code 24 and 11.44 kHz) whose
-cause was not found. It has not been run since. The unit's own gm has a sigma of 1.04% over 20
-seeds (unit alone, schematic).
+The ten seeds of the sign-off run (tt, extracted, commit 04d5186) leave f0 at 7.80, 12.57,
+9.91, 10.93, 9.85, 10.17, 10.23, 9.91, 9.63 and 9.90 kHz for seeds 1 to 10, so three miss and
+the row is pending. Seeds 2 and 4 calibrate to codes 30 and 21, because on them the replica's
+gm stops following its tail: on seed 2 its ramp grows 6% from code 16 to 31 where the tail
+grows 38%, so every higher trial still looks slow. Seed 1 calibrates to code 17 as the
+nominal does, but its filter reads 7.80 kHz with Q 0.60, which is not traced yet. Folding
+sources starved by mismatch are the likely cause (design review rows 37 and 42). The same
+bench on commit acfff36, before the replica got its own folding line, left every seed inside
+(9.62 to 10.12 kHz), but that line moved every seed's draw, so those ten are other devices.
+`make mc` (30 seeds) was last run on commit 6cdfd36: a sigma of 2.24% over 28 seeds and two
+seeds far off. It has not been run since.
 
 ### Start-up
 
@@ -143,11 +147,12 @@ FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the 
 and starts the search when the timer ends. Preset then stays high until that search is done,
 736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. A second
 calibration 1.5 ms later, after the sensor's DC level has stepped from 0 to 0.6 V, leaves
-code 16 where the first left 17. The clock runs only while the FSM has work, and the bench
-says so. vout sits 1.89 mV from vcm 4 to 5 ms after the ramp at tt (extracted, commit
-ebcb9a6 with the ladder of acfff36), and a run started with both Z nodes at vdd leaves that
-state within 170 us. A 500 ms run at ff_hot on the first cut's cells peaked at 30.0 mV,
-124 ms after the release, which is the drift of design review row 36.
+the same code as the first at every corner (17, 18 and 17). The clock runs only while the
+FSM has work, and the bench says so. vout sits 0.23, 0.26 and 0.39 mV from vcm 4 to 5 ms
+after the ramp at tt, ss_cold and ff_hot, and a run started with both Z nodes at vdd leaves
+that state within 103 to 235 us (sign-off run of 04d5186). A 500 ms run at ff_hot on the
+first cut's cells peaked at 30.0 mV, 124 ms after the release, which is the drift of design
+review row 36.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -155,7 +160,13 @@ state within 170 us. A 500 ms run at ff_hot on the first cut's cells peaked at 3
 
 ![Output spectrum of the 2 kHz tone at tt](tone.png)
 
-PLOTS_NOTE
+![Output noise density at the calibrated code](noise.png)
+
+![THD against amplitude, real-number model](thd_model.png)
+
+doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
+sign-off run on a clean clone of commit 04d5186 (extracted), and the last from the records
+that model/records.py wrote from the model bench's parameters of the same commit.
 
 ## Crossings
 
@@ -191,13 +202,51 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make gds` builds
 32,664 um2. Each passes the kit's DRC deck and LVS in signoff, and its own row on its extracted
 netlist at every corner.
 
+## Model, logic and flow
+
+The real-number model (doc/model.md) takes every parameter from block simulations that the
+model bench makes at the same corner on the extracted blocks: each unit's gm at every code
+and its compression, the divider, the replica's ramp, both buffers' gain and pole, the
+capacitances and the ladder. The bench then runs the calibration blocks with the FSM in
+d_cosim and the filter's .ac at the code they find, and prints the model's error against
+that f0.
+
+In the sign-off run of 04d5186 the model finds the transistors' code at every corner, and its
+f0 lies 1.36, 1.16 and 1.52% above theirs at tt, ss_cold and ff_hot (Characteristics). The
+calibration blocks alone find the same codes as the whole filter, 17, 18 and 17.
+
+The long records come from `python3 model/records.py` on each corner's parameter file of the
+model bench (commit 04d5186, run outside CI, about 7 CPU-minutes a corner). Only the units
+compress in the model, so its THD leaves out the buffers and the output conductance, and at
+150 mVpp it reads about -65 dBc where the transistors read -60 to -63 dBc.
+
+| record | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| THD reaches -46 dBc at 2 kHz | 404 mVpp | 368 mVpp | 467 mVpp |
+| THD reaches -40 dBc at 2 kHz | 546 mVpp | 498 mVpp | not up to 600 mVpp |
+| calibration over ibias 60 to 140 nA (17 points; code 31 up to 75 nA at tt) | 17 of 17 at the nearest code | 17 of 17 | 17 of 17 |
+| calibration over aims a quarter code either side of every code (66 points) | 66 of 66 at the nearest code | 66 of 66 | 66 of 66 |
+
+The logic bench runs the FSM with the model's replica and comparator in Icarus over every code
+and the half-codes between them, comparator offsets of both signs, cal_en inside the preset
+timer, during a calibration and as a glitch shorter than a clock, reset inside a calibration
+and a second calibration after the first. It reads `failures = 0` and `unknown_outputs = 0`.
+
+The FSM goes through the stock OpenROAD flow on sg13g2_stdcell with slow and fast corners
+and a 5% derate (flow/README.md). Routed, it has no routing, antenna, electrical or DRC
+violation, apart from 15 density markers that only the chip's fill can clear, and its worst
+slack is 698.72 ns for setup (slow corner) and 0.0905 ns for hold (fast corner) in the
+sign-off run of 04d5186.
+
 ## Known limits of this cut
 
-- The mismatch row misses (see Mismatch), and the floating gates drift over seconds after
-  preset is released (design review row 36).
+- Three of the ten mismatch seeds miss f0 (see Mismatch, design review row 42).
+- The floating gates drift over seconds after preset is released (design review row 36), and
+  no bench runs that long in CI.
 - At ibias 80 nA the search ends at code 31, the top of the range.
-- VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, ladder and comparator
-  are not drawn.
-- The real-number model is not built yet, and signoff/pending lists it.
+- VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, the replica's folding
+  line, the ladder and the comparator are not drawn.
+- A cal_en edge inside the 512-cycle preset timer waits for the timer's end, so at wake
+  cal_done comes about 738 cycles after rst_n.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.
