@@ -16,7 +16,7 @@ module in model/.
 | module | block | equation |
 |---|---|---|
 | transconductor | one unit (VDBA1) or two (VDBA2) | i = units x gm(code) x divider x f(vp - vn) |
-| integrating_node | lead resistor, capacitor and the units' output conductance on Z | C dvc/dt = ic, vz = vc + R ic, ic = i - units x gout(code) x vz |
+| integrating_node | phase-lead resistor, capacitor and the units' output conductance on Z | C dvc/dt = ic, vz = vc + R ic, ic = i - units x gout(code) x vz |
 | buffer | buffer 1 and buffer 2 | W = gain x Z behind one pole |
 | filter | VDBA1 integrates vin - vout onto C1, VDBA2 integrates w1 - vout onto C2 and drives vout | |
 | replica | replica on CR | dV/dt = replica_gm(code) x step_v / CR while step is high, V = 0 while rst is high |
@@ -25,7 +25,7 @@ module in model/.
 | mellow_quad_bench | the bench of run.py and records.py | reset, one calibration, then a step or tones |
 
 For the low-pass with gm2 = 2 gm1 the equations give w0^2 = a^2 gm1 gm2 / (C1 C2) and
-Q = sqrt(gm1 C2 / (gm2 C1)), about 0.707, before the lead resistor, the output conductance
+Q = sqrt(gm1 C2 / (gm2 C1)), about 0.707, before the phase-lead resistor, the output conductance
 and the buffers move them.
 
 The replica's gm at code c is measured with the replica's own tail, which is half an LSB
@@ -104,7 +104,7 @@ the model, not the design.
 | f0 (-90 degrees) | 9235 Hz |
 | -3 dB point | 8946 Hz |
 | Q | 0.685 |
-| formula f0 at code 11, without lead resistor, output conductance and buffers | 9128 Hz |
+| formula f0 at code 11, without the phase-lead resistor, output conductance and buffers | 9128 Hz |
 
 ## Records
 

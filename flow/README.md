@@ -3,7 +3,7 @@
 The calibration FSM (rtl/cal_fsm.sv) is small enough that we take it through the stock
 OpenROAD flow, OpenROAD-flow-scripts at `$FLOW_HOME`, unchanged, on its ihp-sg13g2 platform
 with sg13g2_stdcell. The folder holds only our side of it: the design configuration, the
-constraints, two Tcl hooks for the routing grid, the timing session and the run script. The
+constraints, two Tcl hooks for the routing grid, the timing script and the run script. The
 flow itself is used where it is installed, and nothing of it is copied here.
 
 `make flow` runs the bench (benches/flow.sh), which runs flow/run.sh and then reads the
@@ -11,7 +11,7 @@ reports. The run script empties build/flow and calls the flow's Makefile three t
 
 1. `finish` goes from RTL to the routed, filled layout with its extracted parasitics and GDS.
 2. `drc` runs the platform's KLayout deck on the final GDS.
-3. `run` with flow/timing.tcl opens an OpenSTA session on the final database with the slow and fast
+3. `run` with flow/timing.tcl runs OpenSTA on the final database with the slow and fast
    Liberty both loaded, the SPEF of the routed nets and our SDC, which holds the derate.
 
 On this machine the whole bench takes about 1 min 45 s of wall time and 125 s of CPU time
