@@ -181,9 +181,13 @@ cload vout 0 2p
 
 def static_controls(code, preset):
     """Digital inputs held by sources through 1 kOhm: the code and calibration off. preset is
-    "held", "released" (low), or "falling": let go through an RC of 60 us. The restart
-    disturbs the bias lines for some tens of microseconds, and the gates must stay tied until
-    they have settled, or each gate stores the error it had at release."""
+    "held", "released" (low), "falling": let go through an RC of 60 us, or "late": through an
+    RC of 120 us. The restart disturbs the bias lines for some tens of microseconds, and the
+    gates must stay tied until they have settled, or each gate stores the error it had at
+    release. "late" is for decks whose operating point is OPTRAN's transient (small_signal):
+    its first step kicks every node, and on sample 1 of the mismatch run at tt the loop was
+    still railed when the 60 us RC let the gates go, which left vout 294 mV above vcm in the
+    .ac while the tone run from the same state sat within 2 mV."""
     lines = ["* digital inputs held, calibration powered down"]
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
@@ -191,12 +195,14 @@ def static_controls(code, preset):
         lines.append(f"v{name} {name}s 0 0\nr{name} {name}s {name} 1k")
     if preset == "falling":
         lines.append("vpreset presets 0 0\nrpreset presets preset 3meg\ncpreset preset 0 20p")
+    elif preset == "late":
+        lines.append("vpreset presets 0 0\nrpreset presets preset 6meg\ncpreset preset 0 20p")
     elif preset == "released":
         lines.append("vpreset presets 0 0\nrpreset presets preset 1k")
     elif preset == "held":
         lines.append("vpreset presets 0 {vdd}\nrpreset presets preset 1k")
     else:
-        raise BenchError(f"preset is held, released or falling, not {preset!r}")
+        raise BenchError(f"preset is held, released, falling or late, not {preset!r}")
     return "\n".join(lines) + "\n"
 
 
@@ -208,17 +214,21 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u")):
     """Run a deck whose .control starts with OPTRAN. The operating point is the end of a
     fixed-step transient from the previous state, and such a run can stop on a step that
-    does not converge, so a few other steps are tried, in this order.
+    does not converge, so a few other steps are tried, in this order. strict_errorhandling ends
+    ngspice at the first analysis whose operating point fails, so a failed step costs one such
+    transient, not one for each analysis in the deck (on sample 12 of the mismatch run at tt,
+    0.5 and 0.25 us each failed after minutes, and 0.1 us converged).
 
     That transient starts the compact models' charges from zero, as uic does, and its first
     step kicks every node. The kick is healed only while preset still ties the gates, which
-    is why "falling" holds preset for some 50 us."""
+    is why these decks let preset fall "late", some 80 us in."""
     if "OPTRAN" not in deck:
         raise BenchError(f"the deck of {name} has no OPTRAN placeholder")
     errors = []
     for step in steps:
         try:
-            return run(setting, name, deck.replace("OPTRAN", f"optran 0 0 0 {step} 250u 0"))
+            return run(setting, name, deck.replace(
+                "OPTRAN", f"set strict_errorhandling\noptran 0 0 0 {step} 250u 0"))
         except BenchError as error:
             errors.append(f"{step}: {error}")
     raise BenchError(f"{name} found no operating point; " + "; ".join(errors))

@@ -145,7 +145,8 @@ def loads_deck(setting, preset):
         preset_lines = "vpreset presets 0 pwl(0 0 20u {vdd})\nrpreset presets preset 1k"
         analysis = "set filetype=binary\ntran 0.5u 200u uic\nwrite loads.raw"
     else:
-        preset_lines = "vpreset presets 0 0\nrpreset presets preset 3meg\ncpreset preset 0 20p"
+        # let go late, as static_controls does for every deck whose operating point is OPTRAN's
+        preset_lines = "vpreset presets 0 0\nrpreset presets preset 6meg\ncpreset preset 0 20p"
         analysis = f"""set wr_singlescale
 set wr_vecnames
 OPTRAN
@@ -217,7 +218,7 @@ xa2 0 c2 0 0 cap_array
 * this node, so any other level would be stored as an input offset.
 vhold cr 0 {level(True)}
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
-xrb vbn vbpr vdd 0 replica_bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
 xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
 xa3 0 0 cr 0 cap_array
 xcmp cr th clk preset en q vdd 0 strongarm
@@ -276,7 +277,7 @@ ven en 0 {{vdd}}
 vstep step 0 {{vdd}}
 vrst rst 0 0
 {code_sources(setting, MID_CODE)}
-xrb vbn vbpr vdd 0 replica_bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
 xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 
 .control
@@ -339,7 +340,7 @@ vclk clks 0 0
 rclk clks clk 1k
 xbias ibias vbn vbnb vbp vdd 0 bias
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
-xrb vbn vbpr vdd 0 replica_bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
 xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 xcap 0 0 cr 0 cap_array
 xcmp cr th clk az en q vdd 0 strongarm
@@ -445,7 +446,7 @@ CALIBRATION_CORE = """
 + preset az rst step strobe cal_pwr cmp vdd vss
 xbias ibias vbn vbnb vbp vdd vss bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
-xrb vbn vbpr vdd vss replica_bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
 xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
 xcap c1 c2 cr vss cap_array

@@ -1,29 +1,19 @@
 * replica ramp on CR after auto-zero, first trial at code 16
 
-* The step is the ladder's t1 tap: 0.25 V from vrefl to th over N = 20.64, so 12.1 mV.
+* The step is the ladder's t1 tap: 0.25 V from vrefl to th over N = 21.4, so 11.7 mV.
 * Edges follow the FSM at 1 MHz: power-up 8 us, auto-zero to 32 us, reset of CR to 36 us,
 * then the step, and the strobe 32 us after it.
-.param vrefl=0.45 vth=0.70 nladder=20.64 cramp=0.625p
+.param vrefl=0.45 vth=0.70 nladder=21.4 cramp=0.625p
 .param taz=32u tstep=36u tstrobe=68u
 .csparam tmeasure={tstrobe}
 
-* bias lines built as in the bias block, from 100 nA, with its compensation and decoupling
+* bias lines from 100 nA through the bias block, and the replica's own folding line, which
+* follows the code as in the core
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 100n
-xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264
-xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264
-xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264
-xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u
-xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u
-xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
-xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15
-xca ca vbn vss vss sg13_lv_nmos w=11.4u l=10u ng=38
-xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
-xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
-xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u
-xcomp ibias vbn cap_cmim w=81.6u l=81.6u
-xkp vbp vss cap_cmim w=25.8u l=25.8u
+xbias ibias vbn vbnb vbp vdd vss bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
 
 * references through their source impedance; t1 sees the ladder's 11.3 kOhm
 vcmsrc vcms 0 0.6
@@ -55,7 +45,7 @@ rrst rsts rst 1k
 vstep steps 0 pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
 rstep steps step 1k
 
-xdut t1 out vbn vbp code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
+xdut t1 out vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
 cr out 0 {cramp}
 
 .control

@@ -37,7 +37,7 @@ def ac_deck(setting, code=MID_CODE):
     return setting.preamble(f"ac at code {code}") + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
-{static_controls(code, "falling")}
+{static_controls(code, "late")}
 {CORE}
 {STATE}
 .control

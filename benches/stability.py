@@ -234,7 +234,7 @@ def autozero_controls(code):
 
 
 def loop_deck(setting, state, loops):
-    controls = static_controls(MID_CODE, "falling") if state == "filter" else autozero_controls(MID_CODE)
+    controls = static_controls(MID_CODE, "late") if state == "filter" else autozero_controls(MID_CODE)
     saved = [f"v({node})" for node in OP_NODES[state]]
     for loop in loops:
         saved += [f"v({loop.instance}.loop)", f"v.{loop.instance}.vloop#branch"]

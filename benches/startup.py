@@ -9,7 +9,7 @@ import numpy as np
 
 from filterbench import BenchError, Setting, fail, run
 from measure import MeasureError, raw
-from whole import PERIOD, calibration_deck, compile_fsm, crossing
+from whole import PERIOD, SINE_FROM, calibration_deck, compile_fsm, crossing
 
 # Sequence, with time zero at the start of the 20 us supply ramp
 RESET_RELEASE = 40e-6
@@ -27,9 +27,11 @@ DRIFT_MAX_STEP = 20e-6
 
 # The clock reaches only the FSM, so it runs only while the FSM has work: from a few cycles
 # before rst_n rises until the first calibration, which cal_en asks for inside the preset
-# timer and which therefore starts when the timer ends, is done, and around the second one. A 1 MHz clock
-# costs about 23 time points a cycle, and 5 ms of it would dominate the run. Each window starts
-# and ends on a whole microsecond, where the sine is at its low peak, so no edge is cut.
+# timer and which therefore starts when the timer ends, is done, and around the second one.
+# Up to SINE_FROM, where the FSM only counts the timer, it is a digital source; after that a
+# 1 MHz sine through the bridge, which costs about 23 time points a cycle, and 5 ms of it
+# would dominate the run. Each window starts and ends on a whole microsecond, where the sine
+# is at its low peak, so no edge is cut.
 FIRST_CLOCK = (38e-6, 785e-6)
 SECOND_CLOCK = (1.5e-3, 1.734e-3)
 
@@ -74,12 +76,8 @@ def swap(deck, name, cards):
 def deck(setting, z_high, stop, max_step=MAX_STEP):
     """The calibration deck of the whole bench with this bench's sources and run. The main run
     holds the whole sequence, and the z_high run starts with both Z nodes at vdd."""
-    windows = [FIRST_CLOCK] if z_high else [FIRST_CLOCK, SECOND_CLOCK]
-    gate = [(0, 0)]
-    for start, end in windows:
-        if any(abs(time / PERIOD - round(time / PERIOD)) > 1e-6 for time in (start, end)):
-            raise BenchError(f"the clock window {start * 1e6:g} to {end * 1e6:g} us must start and end on a period")
-        gate += [*edge(start, 0, 1), *edge(end, 1, 0)]
+    first = (SINE_FROM, FIRST_CLOCK[1])
+    sine = [first] if z_high else [first, SECOND_CLOCK]
 
     enable = [(0, 0)]
     source = [(0, 0)]
@@ -87,12 +85,10 @@ def deck(setting, z_high, stop, max_step=MAX_STEP):
         enable += [*edge(FIRST_ENABLE, 0, "{vdd}"), *edge(ENABLE_LOW, "{vdd}", 0), *edge(SECOND_ENABLE, 0, "{vdd}")]
         source += [(STEP_AT, 0), (STEP_AT + STEP_RISE, 0.6)]
 
-    text = calibration_deck(setting)
+    text = calibration_deck(setting, (FIRST_CLOCK[0], SINE_FROM), sine)
     title = "start-up from Z nodes at vdd" if z_high else "start-up from a supply ramp"
     text = f"* {title}\n" + text.split("\n", 1)[1]
     text = swap(text, "vin_src", f"vin_src src 0 {pwl(source)}")
-    text = swap(text, "vclk", f"* the clock runs only while the FSM has work\nvgate clkgate 0 {pwl(gate)}\n"
-                              "bclk clks 0 v = v(clkgate)*{vdd}*0.5*(1 + sin(6.283185307e6*(time - 0.25u)))")
     text = swap(text, "vrstn", f"vrstn rstns 0 {pwl([(0, 0), *edge(RESET_RELEASE, 0, '{vdd}')])}")
     text = swap(text, "ven", f"ven ens 0 {pwl(enable)}")
     circuit, found, _ = text.partition("\n.control\n")
@@ -264,7 +260,8 @@ def main():
     setting = Setting()
     compile_fsm(setting)
     clock = " and ".join(f"{start * 1e6:.0f} to {end * 1e6:.0f} us" for start, end in (FIRST_CLOCK, SECOND_CLOCK))
-    print(f"note: the clock runs from {clock} only, because it reaches only the FSM, which is idle in between")
+    print(f"note: the clock runs from {clock} only, because it reaches only the FSM, which is idle in between; "
+          f"up to {SINE_FROM * 1e6:.0f} us, while the FSM only counts its preset timer, it is a digital source")
 
     stop = WINDOW[1] + arguments.drift_ms * 1e-3
     run(setting, "main", deck(setting, False, stop, DRIFT_MAX_STEP if arguments.drift_ms else MAX_STEP))

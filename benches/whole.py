@@ -25,13 +25,48 @@ PERIOD = 1e-6
 RESET_RELEASE = 40e-6
 CAL_EN_RISE = 560e-6
 CAL_END = 790e-6
+# The digital clock hands over to the sine before the preset timer ends.
+SINE_FROM = 545e-6
 TONE_HZ = 2e3
 TONE_START = 100e-6
 TONE_SETTLE = 500e-6
 TONE_PERIODS = 2
 
 
-def calibration_deck(setting):
+def clock_cards(setting, digital, sine):
+    """The FSM's 1 MHz clock, rising 0.25 us into each period: from the digital source in the
+    window digital, and from the sine through the bridge in each window of sine, and still
+    between them. Writes the digital source's file into the bench's folder."""
+    windows = [digital, *sine]
+    for start, end in windows:
+        if start >= end or any(abs(time / PERIOD - round(time / PERIOD)) > 1e-6 for time in (start, end)):
+            raise BenchError(f"the clock window {start * 1e6:g} to {end * 1e6:g} us must be one or more whole periods")
+    ordered = sorted(windows)
+    if any(later[0] < earlier[1] for earlier, later in zip(ordered, ordered[1:])):
+        raise BenchError("the clock windows overlap")
+    first, last = round(digital[0] / PERIOD), round(digital[1] / PERIOD)
+    lines = ["0 0s"] + [f"{(cycle + 0.25 + half / 2) * PERIOD:.9e} {'0s' if half else '1s'}"
+                        for cycle in range(first, last) for half in (0, 1)]
+    (setting.folder / "clock.txt").write_text("\n".join(lines) + "\n")
+    gate = "0 0" + "".join(f" {start:.9g} 0 {start + 20e-9:.9g} 1 {end:.9g} 1 {end + 20e-9:.9g} 0" for start, end in sine)
+    return f"""* The FSM's clock. While the FSM only counts its preset timer, none of its outputs moves,
+* and a digital source clocks it at no cost in time points. Once a search can start, the clock is a
+* 1 MHz sine whose mid-supply crossings the bridge turns into edges: the digital source there
+* made Icarus report time reversals (the solver rejects steps that the FSM has already taken)
+* and stopped the run, and a pulse source would put four breakpoints in every cycle. Each
+* window starts and ends on a whole period, where the sine is at its low peak.
+aclkd [d_clkd] clock_file
+.model clock_file d_source(input_file="clock.txt")
+vgate clkgate 0 pwl({gate})
+bclk clks 0 v = v(clkgate)*{{vdd}}*0.5*(1 + sin(6.283185307e6*(time - 0.25u)))
+rclk clks clka 1k
+xcp1 clka 0 cparasitic c=5f
+aclk [d_clkd d_clks] d_clk clock_or
+.model clock_or d_or
+"""
+
+
+def calibration_deck(setting, digital=(0.0, SINE_FROM), sine=((SINE_FROM, CAL_END),)):
     return setting.preamble("calibration with the FSM in d_cosim") + supplies(setting) + f"""
 vin_src src 0 {{0.6}}
 rsrc src vin 10k
@@ -39,19 +74,14 @@ rsrc src vin 10k
 * The digital timing needs no finer tolerance than the default.
 .option reltol=1e-3
 
-* clock, reset and enable through 1 kOhm. The clock is a 1 MHz sine, whose mid-supply
-* crossings the bridge turns into edges: a pulse source would put four breakpoints in every
-* cycle and triple the run time.
-vclk clks 0 sin({{0.5*vdd}} {{0.5*vdd}} 1meg 0.25u)
+{clock_cards(setting, digital, sine)}
 vrstn rstns 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 20e-9} {{vdd}})
 ven ens 0 pwl(0 0 {CAL_EN_RISE} 0 {CAL_EN_RISE + 20e-9} {{vdd}})
-rclk clks clka 1k
 rrstn rstns rstna 1k
 ren ens ena 1k
-xcp1 clka 0 cparasitic c=5f
 xcp2 rstna 0 cparasitic c=5f
 xcp3 ena 0 cparasitic c=5f
-ain [clka rstna ena cmp] [d_clk d_rst_n d_cal_en d_cmp] in_bridge
+ain [clka rstna ena cmp] [d_clks d_rst_n d_cal_en d_cmp] in_bridge
 .model in_bridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}}
 
 * the FSM; the first node of each list is the vector's top bit. Digital nodes carry d_ in
@@ -93,7 +123,7 @@ def small_signal_deck(setting, code):
     return setting.preamble("ac and noise at the calibrated code") + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
-{static_controls(code, "falling")}
+{static_controls(code, "late")}
 {CORE}
 {STATE}
 .control

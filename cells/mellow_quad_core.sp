@@ -13,7 +13,7 @@ xl2 z2 c2 vss lead_res
 xcap c1 c2 cr vss cap_array
 
 * calibration
-xrb vbn vbpr vdd vss replica_bias
+xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
 xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm

@@ -64,8 +64,12 @@ In each trial the replica's two units integrate the ladder step t1 - vrefl onto 
 five eighths of the way from vrefl to vrefh (0.70 V). The bit is kept when the ramp stays
 below th. The replica's fixed tail segment is half an LSB smaller than the filter's, so the
 search rounds to the nearest code. Two units on half the step average their own gm error,
-which the calibration cannot remove, down by the square root of two. The ratio of the
-ladder, N = 20.7, was set from the calibrated f0 at the three corners with the drawn blocks
+which the calibration cannot remove, down by the square root of two. The replica's folding
+sources hang on a line of their own, fed by a copy of the tail DAC under the same code, so
+each mirror branch carries half a tail at every code: the mismatch currents of the fold and
+the mirror then scale with gm, and the offset that auto-zero stores at code 16 holds for
+every trial. The ratio of the
+ladder, N = 21.4, was set from the calibrated f0 at the three corners with the drawn blocks
 extracted; only resistor ratios, a capacitor ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
@@ -83,7 +87,7 @@ cal_done rises 226 cycles after the cal_en edge at the pin.
 | phase-lead resistor | cells/lead_res.sp | 160 kOhm rppd | z c vss |
 | capacitor array | cells/cap_array.sp | C1, C2 (8 units), CR (1 unit), dummies | c1 c2 cr vss |
 | bias | cells/bias.sp | tail line with a follower-lifted reference and its compensation capacitor, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
-| replica folding line | cells/replica_bias.sp | the vbp diode and its 68 nA copy again, for the replica alone | vbn vbpr vdd vss |
+| replica folding line | cells/replica_bias.sp | the vbp diode again, fed by a copy of the tail DAC at twice the replica unit's tail, so the replica's folding current follows the code | vbn vbpr code[4:0] vdd vss |
 | ladder | cells/cal_ladder.sp | rppd string, enable switch | vrefl vrefh t1 th en vdd vss |
 | comparator | cells/strongarm.sp | auto-zeroed preamplifier, StrongARM latch, SR latch | inp inn clk az en q vdd vss |
 | analog core | cells/mellow_quad_core.sp | the above, wired | the IP's analog ports and the FSM's controls |

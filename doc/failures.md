@@ -175,8 +175,66 @@ had pushed up by about three codes.
 ## Mismatch seeds far off
 
 Of 30 seeds with the drawn blocks extracted (make mc, commit 6cdfd36), seed 17 calibrated to
-code 18 with Q 0.38 and f0 6.81 kHz, and seed 21 to code 24 and 11.44 kHz. The cause is not
-found; the mismatch row is pending.
+code 18 with Q 0.38 and f0 6.81 kHz, and seed 21 to code 24 and 11.44 kHz. In the sign-off
+run of 04d5186, seeds 2 and 4 of ten calibrated to codes 30 and 21 (12.57 and 10.93 kHz), and
+seed 1 to code 17 with its filter at 7.80 kHz and Q 0.60. Seed 1 was the small-signal deck's
+operating point (next entry), not the calibration.
+
+Cause, measured on the extracted replica alone over 30 seeds at tt (a scratch deck: one
+auto-zero at code 16, then trials at codes 16, 24 and 8, not kept): auto-zero stores each
+unit's offset at code 16 only. The current mismatch of the folding sources and of the mirror
+is an output current that does not scale with the tail, so referred to the input through
+gm(code) it is an offset that changes with the code. The ramp at code 24 over the ramp at
+code 16 was 1.18 nominal and 1.10 to 1.28 over the seeds (sigma 4.1% of it); at code 8 it
+was 0.81 and 0.72 to 0.89 (sigma 6%). On seed 2 in the whole bench the ramp's slope was 7.41,
+7.73 and 7.91 mV/us at codes 16, 24 and 31, against about 7.55 and 9.0 at codes 16 and 31 on
+the good seeds, so every higher trial still looked slow.
+
+Attempt 1, auto-zero before every trial (1 + 4 + 4 + 32 cycles a trial, FSM and whole bench,
+not kept): the ratio still spread from 0.975 to 1.084, because the replica's output crept by
+about 0.25 mV/us through each 4-cycle auto-zero, whose time constant is far longer than 1 us;
+a longer one does not fit in the 250-cycle limit with the 226 cycles the search takes.
+
+Attempt 2, kept: the replica's folding line (cells/replica_bias.sp) is now a copy of the tail
+DAC at twice the replica unit's tail, driven by the same code, so each folding source carries
+one tail and each mirror branch half a tail at every code. Every mismatch current then scales
+with gm, and the offset stored at code 16 holds at every code. Same scratch deck and seeds:
+code 24 over code 16 is 1.20 nominal (the tails' ratio is 1.205) and 1.18 to 1.23 over the
+seeds (sigma 0.87%), code 8 over code 16 0.78 and 0.76 to 0.80 (sigma 1.3%). The whole bench
+at tt (drawn blocks extracted, ten seeds) then left every seed inside: 9.63 to 10.28 kHz,
+codes 16 to 18, sigma 198 Hz.
+
+Not tried: a larger step on a larger CR, a larger replica mirror and fold (a redraw).
+
+## Small-signal state railed by the operating-point ramp
+
+The .ac and .noise decks take their operating point from OPTRAN's transient, whose first step
+kicks every node, and preset released the gates through an RC of 60 us. On seed 1 of the
+mismatch run at tt the loop was still railed when the gates were let go, and the .ac saw vout
+294 mV above vcm, which read as 7.80 kHz with Q 0.60, while the tone run of the same seed from
+its own state sat within 2 mV of vcm. These decks now let preset fall through 120 us
+(static_controls, "late"), and the same seed's operating point has vout at 0.6011 V.
+
+## Operating-point transient that fails slowly
+
+In `make mc` at tt (30 seeds, drawn blocks extracted, on the changes above), sample 12 ran out
+of the bench's 20 minutes. Its small-signal deck's operating point, OPTRAN's transient at a
+0.5 us step, went to NaN and took 3.4 minutes to give up, once for the .ac and once more for
+the .noise, and the 0.25 us step failed the same way; a 0.1 us step converged in 1.6 minutes
+(plain ngspice on the same deck, one thread). Sample 8 needed the 0.25 us step too. The
+deck now sets strict_errorhandling, so ngspice ends at the first failed operating point and
+the next step starts at once.
+
+## Digital clock during the search
+
+The whole bench's calibration spent half its time on the 1 MHz sine that clocks the FSM
+through the bridge. A d_source clock for the whole run made Icarus report time reversals once
+the search began, because the analog solver rejects steps that the FSM has already taken, and
+the run then stopped with a timestep too small. The digital source now clocks the FSM only
+while it counts its preset timer and none of its outputs moves, and the sine takes over about
+seven cycles before the timer ends. The whole bench's calibration at tt went from 7.2 to 3.7
+minutes and the start-up bench's from 14.8 to 12.7, with the same code (17), the same
+cal_done time and the same start-up figure.
 
 ## Small-signal runs started from released gates
 
