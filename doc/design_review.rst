@@ -298,7 +298,23 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        and the search runs up the range. Seed 1 calibrates to code 17 but its filter reads
        7.80 kHz with Q 0.60. The earlier 30-seed run (6cdfd36) had two such seeds as well.
      - serious
-     - Open. The replica's saturation points at folding sources that mismatch starves, as in
-       row 37; more folding current in the drawn unit and replica is the likely cure. Seed 1 is
-       not yet traced.
-     - whole: f0_mismatch (signoff/pending)
+     - Auto-zero stores the replica's offset at code 16 only, and the current mismatch of its
+       folding sources and mirror did not scale with the tail, so the offset changed with
+       the code (doc/failures.md, "Mismatch seeds far off"). The replica's folding line is now
+       a copy of the tail DAC under the same code, and the 30-seed spread of the ramp's
+       ratio between codes 24 and 16 fell from 4.1% to 0.87% (scratch deck on the extracted
+       replica, tt). Seed 1 was the small-signal deck's operating point, whose transient
+       still had the loop railed when preset let go (row 43). The ten seeds at tt now give
+       9.63 to 10.28 kHz, codes 16 to 18 (``signoff sim ... whole --corner tt``, a52437e's
+       circuit, extracted).
+     - whole: f0_mismatch; ``make mc`` for the 30-seed sigma
+   * - 43
+     - The small-signal decks take their operating point from OPTRAN's transient, whose first
+       step kicks every node; with preset falling through 60 us the loop on seed 1 was still
+       railed when the gates were let go, and its .ac read 7.80 kHz with Q 0.60 while its tone
+       run sat within 2 mV of vcm. On some seeds that transient goes to NaN at one step and
+       converges at another (seeds 8 and 12 at tt), and each failed step took minutes.
+     - serious
+     - Preset falls through 120 us in these decks, and strict_errorhandling ends a failed
+       step at its first analysis, so the next step starts at once.
+     - whole, ac, stability: every seed and corner gives a value
