@@ -1,6 +1,7 @@
 # mellow-quad: benches through signoff, which supplies the kit's corners and netlists
 CONFIG := signoff/mellow_quad.toml
 PYTHON ?= python3
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
 DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml
@@ -68,7 +69,17 @@ flow:
 	bash benches/flow.sh
 	@echo "flow: reports in $(FLOW_RUN), logs and metrics in $(subst reports,logs,$(FLOW_RUN)), layout in $(subst reports,results,$(FLOW_RUN))"
 
-# script tests, the drawn blocks, then the whole sign-off
-test: layout
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+# The script tests and each drawn block's sign-off run go in the background beside the whole
+# sign-off, which takes longest. Each background log is printed once everything has ended, then
+# the whole sign-off's verdict again as the last line. Any run that fails fails the target.
+test: merged
+	@mkdir -p build/test; rm -f build/test/*.log; pids=""; \
+	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
+	for config in $(DRAWN); do \
+		signoff run $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $(CONFIG) 2>&1 | tee build/test/whole_signoff.txt; status=$${PIPESTATUS[0]}; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/test/*.log; do echo "== $$log"; cat $$log; done; \
+	echo "== whole sign-off ($(CONFIG))"; tail -n 1 build/test/whole_signoff.txt; \
+	exit $$status
