@@ -71,7 +71,8 @@ flow:
 
 # The script tests and each drawn block's sign-off run go in the background beside the whole
 # sign-off, which takes longest. Each background log is printed once everything has ended, then
-# the whole sign-off's verdict again as the last line. Any run that fails fails the target.
+# the open items, then the whole sign-off's verdict again as the last line. Any run that fails
+# fails the target.
 test: merged
 	@mkdir -p build/test; rm -f build/test/*.log; pids=""; \
 	$(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1 & pids="$$pids $$!"; \
@@ -81,5 +82,6 @@ test: merged
 	signoff run $(CONFIG) 2>&1 | tee build/test/whole_signoff.txt; status=$${PIPESTATUS[0]}; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for log in build/test/*.log; do echo "== $$log"; cat $$log; done; \
+	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	echo "== whole sign-off ($(CONFIG))"; tail -n 1 build/test/whole_signoff.txt; \
 	exit $$status

@@ -7,13 +7,26 @@
 .param taz=32u tstep=36u tstrobe=68u
 .csparam tmeasure={tstrobe}
 
-* bias lines from 100 nA through the bias block, and the replica's own folding line, which
-* follows the code as in the core
+* The replica alone: its bias lines are this bench's own, from kit devices sized as in the
+* bias block and the replica's folding line, which are not drawn. vbn comes from 100 nA as in
+* the bias block. vbpr is the folding line at code 16: the replica's tail DAC copy (fixed 46
+* and the 16 segment, both at scale 2, so 156 fingers under vbn, about 70 nA) into its PMOS
+* diode. The DAC's drain switch, 0.13 um long, is left out.
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 100n
-xbias ibias vbn vbnb vbp vdd vss bias
-xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
+xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264
+xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264
+xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264
+xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u
+xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u
+xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
+xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15
+xcomp ibias vbn cap_cmim w=81.6u l=81.6u
+xra qa vbn vss vss sg13_lv_nmos w=46.8u l=10u ng=156
+xrb qb vbn qa vss sg13_lv_nmos w=46.8u l=10u ng=156
+xrc vbpr vbn qb vss sg13_lv_nmos w=46.8u l=10u ng=156
+xdp vbpr vbpr vdd vdd sg13_lv_pmos w=1.2u l=40u ng=4
 
 * references through their source impedance; t1 sees the ladder's 11.3 kOhm
 vcmsrc vcms 0 0.6

@@ -306,7 +306,8 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        replica, tt). Seed 1 was the small-signal deck's operating point, whose transient
        still had the loop railed when preset let go (row 43). The ten seeds at tt now give
        9.63 to 10.28 kHz, codes 16 to 18 (``signoff sim ... whole --corner tt``, a52437e's
-       circuit, extracted).
+       circuit, extracted), and thirty seeds (``make mc``, commit 9ec97d3, same circuit,
+       extracted) a sigma of 1.37% about a mean of 9855 Hz, 9.63 to 10.28 kHz.
      - whole: f0_mismatch; ``make mc`` for the 30-seed sigma
    * - 43
      - The small-signal decks take their operating point from OPTRAN's transient, whose first
@@ -316,5 +317,7 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        converges at another (seeds 8 and 12 at tt), and each failed step took minutes.
      - serious
      - Preset falls through 120 us in these decks, and strict_errorhandling ends a failed
-       step at its first analysis, so the next step starts at once.
+       step at its first analysis, so the next step starts at once. ``make mc`` (thirty seeds
+       at tt, commit 9ec97d3) then gave a value for every seed in 20 minutes, where the run
+       before these changes lost sample 12 to the bench's time limit.
      - whole, ac, stability: every seed and corner gives a value

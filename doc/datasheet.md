@@ -132,17 +132,16 @@ leaves 9.98 kHz at code 9 and Q 0.703 (extracted, same run).
 
 ### Mismatch
 
-The ten seeds of the sign-off run (tt, extracted, commit 04d5186) leave f0 at 7.80, 12.57,
-9.91, 10.93, 9.85, 10.17, 10.23, 9.91, 9.63 and 9.90 kHz for seeds 1 to 10, so three miss and
-the row is pending. Seeds 2 and 4 calibrate to codes 30 and 21, because on them the replica's
-gm stops following its tail: on seed 2 its ramp grows 6% from code 16 to 31 where the tail
-grows 38%, so every higher trial still looks slow. Seed 1 calibrates to code 17 as the
-nominal does, but its filter reads 7.80 kHz with Q 0.60, which is not traced yet. Folding
-sources starved by mismatch are the likely cause (design review rows 37 and 42). The same
-bench on commit acfff36, before the replica got its own folding line, left every seed inside
-(9.62 to 10.12 kHz), but that line moved every seed's draw, so those ten are other devices.
-`make mc` (30 seeds) was last run on commit 6cdfd36: a sigma of 2.24% over 28 seeds and two
-seeds far off. It has not been run since.
+`make mc` (thirty fixed seeds at tt and ibias 100 nA, drawn blocks extracted, commit 9ec97d3,
+20 minutes on 8 cores) leaves the calibrated f0 at a mean of 9855 Hz with a sigma of 135 Hz,
+1.37% of the mean, from 9626 to 10276 Hz. The search ends at code 16 on six seeds, 17 on 21
+and 18 on three, and Q stays between 0.698 and 0.719. Three sigma, 4.1%, fits inside the 5%
+of the limit; the mean sits 1.45% below 10 kHz, so the low tail is the nearer edge. CI runs
+the first ten of these seeds (9626 to 10276 Hz, see Characteristics).
+
+Auto-zero stores the replica's offset at code 16 only. The replica's folding sources hang on a
+copy of the tail DAC under the same code, so every mismatch current in the replica scales with
+its gm and that offset holds at every trial (design review row 42, doc/failures.md).
 
 ### Start-up
 

@@ -202,7 +202,9 @@ with gm, and the offset stored at code 16 holds at every code. Same scratch deck
 code 24 over code 16 is 1.20 nominal (the tails' ratio is 1.205) and 1.18 to 1.23 over the
 seeds (sigma 0.87%), code 8 over code 16 0.78 and 0.76 to 0.80 (sigma 1.3%). The whole bench
 at tt (drawn blocks extracted, ten seeds) then left every seed inside: 9.63 to 10.28 kHz,
-codes 16 to 18, sigma 198 Hz.
+codes 16 to 18, sigma 198 Hz. Thirty seeds at tt (`make mc` on commit 9ec97d3, same
+circuits, drawn blocks extracted) give a mean of 9855 Hz and a sigma of 135 Hz (1.37%),
+9626 to 10276 Hz, codes 16 (six seeds), 17 (21) and 18 (three), Q 0.698 to 0.719.
 
 Not tried: a larger step on a larger CR, a larger replica mirror and fold (a redraw).
 
@@ -255,3 +257,12 @@ ss_cold and ff_hot (N = 19.9, drawn blocks extracted). The replica's power switc
 gate on its folding line, and vbp, loaded by the filter's folding sources, was still 3 mV off
 when auto-zero ended. The replica now has its own folding line (cells/replica_bias.sp), and
 N was set again.
+
+## Replica's own row judged on undrawn blocks
+
+When the replica's folding line began to follow the code, its bench took its bias lines from
+the bias block and the folding line's cell. Neither is drawn, so signoff judged the ramp row
+as met on the schematic only, and the replica's sign-off run failed in CI (clean clone of
+a6853fb: 230.7, 249.7 and 267.3 mV at ff_hot, tt and ss_cold). The bench now builds both lines
+from kit devices of the same sizes at code 16, as it built vbn before, and the replica is
+judged alone: 230.4, 249.6 and 267.3 mV. The DAC's drain switch is left out of that copy.
