@@ -321,3 +321,20 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        at tt, commit 9ec97d3) then gave a value for every seed in 20 minutes, where the run
        before these changes lost sample 12 to the bench's time limit.
      - whole, ac, stability: every seed and corner gives a value
+   * - 44
+     - A second calibration asked for while the filter sits railed ends one code low. In the
+       start-up bench of the sign-off run of 2971121 the sensor's DC step (0 to 0.6 V at 1 ms)
+       holds vout near 1.13 V until the second cal_en, and that calibration leaves code 16 at
+       ff_hot and 17 at ss_cold, where the first and the whole bench leave 17 and 18; tt
+       repeats 17. The same deck at ff_hot without the step (plain ngspice, outside CI) repeats
+       the first calibration's ramps within 0.2 mV on every trial and ends at 17. With the
+       step, the filter comes back from the rail through the replica's auto-zero (vout 1.04 V
+       to 0.91 V), vbn sits 0.1 mV and vcm 15 uV below the first calibration's there, the
+       trials after the first end 1.4 to 2.2 mV higher, and the comparator rejects trial 17
+       with the ramp 1.85 mV below th. Which device carries the shift is not traced. By the
+       tail ratio the codes left are about 9.71 and 9.74 kHz, inside the limit.
+     - minor
+     - None yet. Waiting for the filter under preset would take about 60 cycles more, and
+       only 23 are left under the 250-cycle limit. The datasheet asks for vin's DC level to
+       be settled before cal_en.
+     - startup: code_first and code_second are printed

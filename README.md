@@ -21,53 +21,57 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-Figures of the sign-off run on a clean clone of commit 04d5186 (`.ci/run`, 36 minutes on 8
-cores, 211 CPU-minutes), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
+Figures of the sign-off run on a clean clone of commit 2971121 (`.ci/run`, 20.3 minutes on 8
+cores, 132 CPU-minutes), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
 ff_hot (1.32 V, 70 C, passives bcs). The unit, both buffers, the replica and the capacitor
 array come from their extracted layouts and every other block from its schematic. That run
-ended `SIGNOFF FAIL`, on the ten-seed mismatch row, which is now pending, and on the
-start-up figure, which signoff took for a value in the wrong unit because it is so small;
-the bench now says that the figure is printed as it is.
+ended `SIGNOFF PASS` for the whole filter and for each of the four drawn blocks. The
+thirty-seed row comes from `make mc` on commit 9ec97d3, whose circuits are the same.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.87 kHz (code 17) | 9.98 kHz (code 18) | 9.96 kHz (code 17) |
 | -3 dB point | | 9.92 kHz | 9.76 kHz | 10.24 kHz |
 | Q (project row) | 0.672 to 0.742 | 0.710 | 0.692 | 0.727 |
-| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.27 kHz (code 31), 9.98 kHz (code 9) | | |
-| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 7.80 to 12.57 kHz, three seeds outside (pending) | | |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 9.97 kHz (code 29), 9.98 kHz (code 9) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.63 to 10.28 kHz (codes 16 to 18) | | |
+| f0 over thirty mismatch seeds (`make mc`) | sigma at most 1.67% | sigma 1.37% about 9855 Hz, 9.63 to 10.28 kHz | | |
 | cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
-| supply power, calibration off | at most 3.6 uW | 1.91 uW | 1.67 uW | 2.26 uW |
+| supply power, calibration off | at most 3.6 uW | 1.92 uW | 1.68 uW | 2.28 uW |
 | THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.4 dBc | -60.3 dBc | -63.2 dBc |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.4 uVrms | 107.6 uVrms | 139.8 uVrms |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.3 uVrms | 107.6 uVrms | 139.8 uVrms |
 | gain at 100 kHz | at most -30 dB | -39.2 dB | -38.4 dB | -39.6 dB |
-| buffer gain Vw/Vz | at least 0.95 | 0.9993 to 1.0014 over the corners | | |
+| buffer gain Vw/Vz | at least 0.95 | 0.991 to 1.001 over the corners | | |
 | low-frequency corner at 70 C | at most 20 Hz | | | 0.26 Hz |
 | phase margin, worst loop | at least 60 deg | 77.4 deg | 79.0 deg | 75.1 deg |
-| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.23 mV | 0.26 mV | 0.39 mV |
-| model's calibrated f0 against the transistors' | at most 2% | 1.36% | 1.16% | 1.52% |
+| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.23 mV | 0.15 mV | 0.57 mV |
+| model's calibrated f0 against the transistors' | at most 2% | 1.36% | 1.20% | 1.51% |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | FSM through OpenROAD: setup and hold slack, violations | at least 0 ns, 0 | 698.72 ns, 0.0905 ns, 0 | | |
 
-Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc.
+Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc. The
+datasheet (doc/datasheet.md) has the schematic and model columns beside these.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
-signoff/pending lists what is still open, with the reason for each: the mismatch row, the
-floating-gate drift over seconds, and the blocks not yet drawn.
+signoff/pending lists what is still open, with the reason for each, and `make test` prints
+it: the floating-gate drift over seconds, and the blocks not yet drawn. Those two rows are
+the project's own, so signoff does not judge them.
 
 ## Use
 
-`make typ` runs the whole filter once at tt and 100 nA and prints every figure (about 9
-minutes). `make test` runs the script and logic tests, draws and checks the layout, and then
-the whole sign-off, which is what CI runs (36 minutes on 8 cores).
+`make typ` runs the whole filter once at tt and 100 nA and prints every figure (3.9 minutes
+on commit 2971121, most of it the calibration transient). `make test` is what CI runs: it builds the
+drawn blocks and their merged netlists, then runs the script tests and each drawn block's
+sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
+whole sign-off's verdict (20.3 minutes on 8 cores).
 
 | target | what it writes | time on 8 cores |
 |---|---|---|
-| `make corners` | the whole filter at the three corners, into build/signoff/mellow_quad/spec | about 12 minutes |
-| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten) | about 45 minutes |
+| `make corners` | the whole filter at the three corners and at ibias 80 and 125 nA, into build/signoff/mellow_quad.sim.whole/spec | 4.1 minutes on commit 2971121 |
+| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 20 minutes on commit 9ec97d3 |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
-| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 21 minutes and 29 CPU-minutes on a clean clone of commit 04d5186 (the bench's three corners in parallel, then the records one corner after another) |
-| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | about 2 minutes |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.5 minutes and 22.5 CPU-minutes on a clean clone of commit 2971121 (the bench's three corners in parallel, then the records one corner after another) |
+| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | 1.4 minutes on a clean clone of commit 2971121 |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, OpenROAD and Yosys

@@ -12,7 +12,7 @@ blocks extracted unless a table says otherwise.
 | port | direction | level | notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | |
-| vin | input | sensor signal, 150 mVpp at 2 kHz in the benches | AC coupled; its DC level must be settled when cal_done rises |
+| vin | input | sensor signal, 150 mVpp at 2 kHz in the benches | AC coupled; its DC level must be settled before cal_en, since a filter still railed by a DC step can leave the search one code low |
 | vout | output | low-pass output at vcm | drives the ADC's 2 pF |
 | vcm | reference | 0.60 V | |
 | vrefl, vrefh | reference | 0.45 V and 0.85 V | only the calibration ladder loads them, 1 uA while it runs |
@@ -99,36 +99,37 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 Each figure names its netlist. "extracted" is the filter with the unit, both buffers, the
 replica and the capacitor array from their extracted layouts and the rest from schematics,
-as signoff judges it. These come from the sign-off run on a clean clone of commit 04d5186.
-"schematic" has every block from its schematic, with estimated wire loads, from `signoff sim
-signoff/mellow_quad.toml whole --samples 0 --at ibias=100n --schematic` on the same commit.
-The ladder ratio is set for the drawn blocks, whose parasitics slow both the replica and the
-filter, so on the schematic the search ends three to five codes lower and f0 sits 3 to 6%
-low. The model rows are the real-number model's, from the model bench in the same sign-off
-run.
+as signoff judges it. These come from the sign-off run on a clean clone of commit 2971121
+(`.ci/run`). "schematic" has every block from its schematic, with estimated wire loads, from
+`signoff sim signoff/mellow_quad.toml whole --samples 0 --at ibias=100n --schematic` on
+commit bbffa7e, whose cells are the same. The ladder ratio is set for the drawn blocks, whose
+parasitics slow both the replica and the filter, so on the schematic the search ends three or
+four codes lower and f0 sits 2.5 to 5.5% low, under the 9.5 kHz limit at tt and ff_hot. The
+model rows are the real-number model's, from the model bench in the same sign-off run.
 
 | parameter | tt extracted | ss_cold extracted | ff_hot extracted | tt schematic | ss_cold schematic | ff_hot schematic | unit |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.87 | 9.98 | 9.96 | 9.44 | 9.68 | 9.41 | kHz |
-| -3 dB point after calibration | 9.92 | 9.76 | 10.24 | 9.50 | 9.47 | 9.66 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.712 | 0.692 | 0.726 | |
+| f0 after calibration (-90 degree point) | 9.87 | 9.98 | 9.96 | 9.46 | 9.75 | 9.45 | kHz |
+| -3 dB point after calibration | 9.92 | 9.76 | 10.24 | 9.52 | 9.52 | 9.70 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.711 | 0.690 | 0.726 | |
 | calibrated code | 17 | 18 | 17 | 14 | 15 | 13 | |
 | calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.91 | 1.67 | 2.26 | 1.91 | 1.67 | 2.26 | uW |
+| supply power, calibration off | 1.92 | 1.68 | 2.28 | 1.91 | 1.67 | 2.27 | uW |
 | THD, 150 mVpp at 2 kHz | -61.4 | -60.3 | -63.2 | -60.7 | -59.5 | -61.9 | dBc |
 | HD2, HD3 | -64.7, -64.2 | -64.0, -62.6 | -65.5, -66.9 | -64.3, -63.1 | -63.6, -61.6 | -64.5, -65.3 | dBc |
 | vout DC minus vcm in the tone run | -0.22 | -0.15 | -0.42 | -0.16 | -0.11 | -0.37 | mV |
-| output noise, 100 Hz to 100 kHz | 121.4 | 107.6 | 139.8 | 127.4 | 111.6 | 149.0 | uVrms |
-| gain at 100 kHz, from 1 kHz | -39.2 | -38.4 | -39.6 | -40.3 | -39.3 | -40.8 | dB |
+| output noise, 100 Hz to 100 kHz | 121.3 | 107.6 | 139.8 | 127.0 | 110.8 | 148.9 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.2 | -38.4 | -39.6 | -40.3 | -39.1 | -40.8 | dB |
 | worst phase margin (buffers, bias follower, replica, preamplifier) | 77.4 | 79.0 | 75.1 | | | | deg |
-| vout error 4 to 5 ms after a supply ramp | 0.23 | 0.26 | 0.39 | | | | mV |
-| replica output still moving at the end of auto-zero | 0.32 | 0.06 | 0.65 | 0.72 | 0.22 | 1.14 | mV per 2 cycles |
+| vout error 4 to 5 ms after a supply ramp | 0.23 | 0.15 | 0.57 | | | | mV |
+| replica output still moving at the end of auto-zero | 0.33 | 0.06 | 0.69 | 0.72 | 0.22 | 1.17 | mV per 2 cycles |
 | model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
 | model bench, transistors: code, and f0 after calibration | 17, 9.87 | 18, 9.98 | 17, 9.95 | | | | kHz |
-| model's f0 error (at most 2%) | 1.36 | 1.16 | 1.52 | | | | % |
+| model's f0 error (at most 2%) | 1.36 | 1.20 | 1.51 | | | | % |
 
-With ibias at 80 nA the calibration leaves 10.27 kHz at code 31 and Q 0.726; at 125 nA it
-leaves 9.98 kHz at code 9 and Q 0.703 (extracted, same run).
+With ibias at 80 nA the calibration leaves 9.97 kHz at code 29 and Q 0.724; at 125 nA it
+leaves 9.98 kHz at code 9 and Q 0.703 (extracted, same run). The ten mismatch seeds of that
+run leave 9.63 to 10.28 kHz at codes 16 to 18.
 
 ### Mismatch
 
@@ -148,14 +149,16 @@ its gm and that offset holds at every trial (design review row 42, doc/failures.
 The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us and runs the
 FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the FSM holds it
 and starts the search when the timer ends. Preset then stays high until that search is done,
-736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. A second
-calibration 1.5 ms later, after the sensor's DC level has stepped from 0 to 0.6 V, leaves
-the same code as the first at every corner (17, 18 and 17). The clock runs only while the
-FSM has work, and the bench says so. vout sits 0.23, 0.26 and 0.39 mV from vcm 4 to 5 ms
-after the ramp at tt, ss_cold and ff_hot, and a run started with both Z nodes at vdd leaves
-that state within 103 to 235 us (sign-off run of 04d5186). A 500 ms run at ff_hot on the
-first cut's cells peaked at 30.0 mV, 124 ms after the release, which is the drift of design
-review row 36.
+736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. The first
+calibration leaves codes 17, 18 and 17 at tt, ss_cold and ff_hot, as the whole bench does.
+The sensor's DC level then steps from 0 to 0.6 V, which holds vout near the supply until a
+second calibration 0.5 ms later; that one leaves 17, 17 and 16, one code lower at ss_cold and
+ff_hot, because the filter is still coming back from the rail while the replica auto-zeroes
+(design review row 44). The clock runs only while the FSM has work, and the bench says so.
+vout sits 0.23, 0.15 and 0.57 mV from vcm 4 to 5 ms after the ramp at tt, ss_cold and
+ff_hot, and a run started with both Z nodes at vdd leaves that state within 172, 236 and
+103 us (sign-off run of 2971121). A 500 ms run at ff_hot on the first cut's cells peaked at
+30.0 mV, 124 ms after the release, which is the drift of design review row 36.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -168,8 +171,8 @@ review row 36.
 ![THD against amplitude, real-number model](thd_model.png)
 
 doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
-sign-off run on a clean clone of commit 04d5186 (extracted), and the last from the records
-that model/records.py wrote from the model bench's parameters of the same commit.
+sign-off run on a clean clone of commit 2971121 (extracted), and the last from the records
+that `make model` wrote from the model bench's parameters on a clean clone of the same commit.
 
 ## Crossings
 
@@ -214,20 +217,22 @@ capacitances and the ladder. The bench then runs the calibration blocks with the
 d_cosim and the filter's .ac at the code they find, and prints the model's error against
 that f0.
 
-In the sign-off run of 04d5186 the model finds the transistors' code at every corner, and its
-f0 lies 1.36, 1.16 and 1.52% above theirs at tt, ss_cold and ff_hot (Characteristics). The
+In the sign-off run of 2971121 the model finds the transistors' code at every corner, and its
+f0 lies 1.36, 1.20 and 1.51% above theirs at tt, ss_cold and ff_hot (Characteristics). The
 calibration blocks alone find the same codes as the whole filter, 17, 18 and 17.
 
-The long records come from `python3 model/records.py` on each corner's parameter file of the
-model bench (commit 04d5186, run outside CI, about 7 CPU-minutes a corner). Only the units
-compress in the model, so its THD leaves out the buffers and the output conductance, and at
-150 mVpp it reads about -65 dBc where the transistors read -60 to -63 dBc.
+The long records come from `make model` on a clean clone of commit 2971121, outside CI (16.5
+minutes and 22.5 CPU-minutes: the bench's three corners in parallel, then model/records.py on
+each corner's parameter file, about 4 CPU-minutes a corner). Only the units compress in the
+model, so its THD leaves out the buffers and the output conductance, and at 150 mVpp it
+reads -63.9, -62.4 and -66.6 dBc at tt, ss_cold and ff_hot, where the transistors read -61.4,
+-60.3 and -63.2 dBc.
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| THD reaches -46 dBc at 2 kHz | 404 mVpp | 368 mVpp | 467 mVpp |
+| THD reaches -46 dBc at 2 kHz | 404 mVpp | 369 mVpp | 467 mVpp |
 | THD reaches -40 dBc at 2 kHz | 546 mVpp | 498 mVpp | not up to 600 mVpp |
-| calibration over ibias 60 to 140 nA (17 points; code 31 up to 75 nA at tt) | 17 of 17 at the nearest code | 17 of 17 | 17 of 17 |
+| calibration over ibias 60 to 140 nA (17 points) | 17 of 17 at the nearest code, code 31 up to 70 nA | 17 of 17, code 31 up to 75 nA | 17 of 17, code 31 up to 70 nA |
 | calibration over aims a quarter code either side of every code (66 points) | 66 of 66 at the nearest code | 66 of 66 | 66 of 66 |
 
 The logic bench runs the FSM with the model's replica and comparator in Icarus over every code
@@ -239,16 +244,21 @@ The FSM goes through the stock OpenROAD flow on sg13g2_stdcell with slow and fas
 and a 5% derate (flow/README.md). Routed, it has no routing, antenna, electrical or DRC
 violation, apart from 15 density markers that only the chip's fill can clear, and its worst
 slack is 698.72 ns for setup (slow corner) and 0.0905 ns for hold (fast corner) in the
-sign-off run of 04d5186.
+sign-off run of 2971121.
 
 ## Known limits of this cut
 
-- Three of the ten mismatch seeds miss f0 (see Mismatch, design review row 42).
 - The floating gates drift over seconds after preset is released (design review row 36), and
   no bench runs that long in CI.
-- At ibias 80 nA the search ends at code 31, the top of the range.
+- At ibias 80 nA the search ends at code 29, two codes below the top of the range, so a
+  reference current much more than 20% low leaves the trim at code 31 (the model's records of
+  commit 2971121 put code 31 at 70 nA and below at tt, 75 nA and below at ss_cold).
+- The mismatch mean sits 1.45% below 10 kHz (see Mismatch), so the low side of the f0 window
+  is the nearer one over the seeds.
 - VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, the replica's folding
   line, the ladder and the comparator are not drawn.
+- A calibration asked for while a sensor DC step still holds the filter at the rail can end
+  one code low (design review row 44).
 - A cal_en edge inside the 512-cycle preset timer waits for the timer's end, so at wake
   cal_done comes about 738 cycles after rst_n.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
