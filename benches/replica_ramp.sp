@@ -15,18 +15,18 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 100n
-xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264
-xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264
-xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264
-xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u
-xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u
-xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
-xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15
-xcomp ibias vbn cap_cmim w=81.6u l=81.6u
-xra qa vbn vss vss sg13_lv_nmos w=46.8u l=10u ng=156
-xrb qb vbn qa vss sg13_lv_nmos w=46.8u l=10u ng=156
-xrc vbpr vbn qb vss sg13_lv_nmos w=46.8u l=10u ng=156
-xdp vbpr vbpr vdd vdd sg13_lv_pmos w=1.2u l=40u ng=4
+xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264 $ reference stack, as the bias block
+xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264 $ as xda
+xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264 $ as xda
+xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u $ follower stack, as the bias block
+xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u $ as xfa
+xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u $ as xfa
+xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ follower load, as the bias block
+xcomp ibias vbn cap_cmim w=81.6u l=81.6u $ follower loop compensation, as the bias block
+xra qa vbn vss vss sg13_lv_nmos w=46.8u l=10u ng=156 $ tail DAC copy at code 16, 92 + 64 fingers
+xrb qb vbn qa vss sg13_lv_nmos w=46.8u l=10u ng=156 $ as xra
+xrc vbpr vbn qb vss sg13_lv_nmos w=46.8u l=10u ng=156 $ as xra
+xdp vbpr vbpr vdd vdd sg13_lv_pmos w=1.2u l=40u ng=4 $ folding line diode, as the replica's
 
 * references through their source impedance; t1 sees the ladder's 11.3 kOhm
 vcmsrc vcms 0 0.6

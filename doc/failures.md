@@ -266,3 +266,13 @@ as met on the schematic only, and the replica's sign-off run failed in CI (clean
 a6853fb: 230.7, 249.7 and 267.3 mV at ff_hot, tt and ss_cold). The bench now builds both lines
 from kit devices of the same sizes at code 16, as it built vbn before, and the replica is
 judged alone: 230.4, 249.6 and 267.3 mV. The DAC's drain switch is left out of that copy.
+
+## Second calibration after a sensor step
+
+In the start-up bench (sign-off run of 2971121) the sensor's DC step holds the filter at the
+rail until the second cal_en, and that calibration ends one code low at ff_hot and ss_cold.
+The same deck at ff_hot without the step repeats the first calibration within 0.2 mV on every
+trial (plain ngspice, outside CI). The filter comes back from the rail during the replica's
+auto-zero, and the later trials and the comparator's decision shift by about 2 mV. The device
+that carries the shift is not traced, and there is no fix yet, because waiting for the filter
+would take about 60 cycles where 23 are left under the 250-cycle limit (design review row 44).
