@@ -206,7 +206,7 @@ nominal current, about -41% to +38% of f0 from code 16).
 The pictures are drawn by doc/plot_layout.py from the GDS that `make gds` builds. The unit is
 11,725 um2, buffer 1 13,969 um2, buffer 2 30,341 um2, the replica 28,518 um2 and the array
 32,664 um2. Each passes the kit's DRC deck and LVS in signoff, and its own row on its extracted
-netlist at every corner.
+netlist at every corner (each block's sign-off run in CI on a clean clone of 2971121).
 
 ## Model, logic and flow
 
