@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 LAYOUT_SCRIPTS := $(wildcard layout/*.py)
-DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml
+DRAWN := signoff/cap_array.toml signoff/ota_qfg.toml signoff/replica.toml signoff/buffers.toml signoff/vdba1.toml signoff/vdba2.toml
 
 .PHONY: typ corners mc model gds merged layout flow test
 
@@ -52,7 +52,7 @@ gds:
 	done
 
 # Magic's netlists of the drawn transistor blocks, with their parallel fingers merged
-MERGED := ota_qfg replica_unit replica buf_qfg_x1 buf_qfg_x3
+MERGED := ota_qfg replica_unit replica buf_qfg_x1 buf_qfg_x3 vdba1 vdba2
 merged: gds
 	signoff extract signoff/extraction.toml $(MERGED)
 	for cell in $(MERGED); do \

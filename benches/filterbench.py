@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-# Levels above the listed cells; they hold only wiring.
-UPPER_LEVELS = ["cells/vdba1.sp", "cells/vdba2.sp", "cells/mellow_quad_core.sp"]
+# Levels above the listed cells; they hold only wiring. The VDBAs are drawn, so they are listed.
+UPPER_LEVELS = ["cells/mellow_quad_core.sp"]
 
 # ngspice lines that mean a run is worthless, whatever it printed afterwards.
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|timestep too small|"
@@ -187,7 +187,10 @@ def static_controls(code, preset):
     release. "late" is for decks whose operating point is OPTRAN's transient (small_signal):
     its first step kicks every node, and on sample 1 of the mismatch run at tt the loop was
     still railed when the 60 us RC let the gates go, which left vout 294 mV above vcm in the
-    .ac while the tone run from the same state sat within 2 mV."""
+    .ac while the tone run from the same state sat within 2 mV. "slow", through an RC of
+    240 us with OPTRAN run to SLOW_STOP, is for the decks whose .ac gives a figure: the kick
+    also reaches the bias lines, and on the model bench's .ac at code 18 and tt "late" left vbn
+    4 mV low when the gates were let go (8.84 kHz where the settled state gives 10.05 kHz)."""
     lines = ["* digital inputs held, calibration powered down"]
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
@@ -197,12 +200,14 @@ def static_controls(code, preset):
         lines.append("vpreset presets 0 0\nrpreset presets preset 3meg\ncpreset preset 0 20p")
     elif preset == "late":
         lines.append("vpreset presets 0 0\nrpreset presets preset 6meg\ncpreset preset 0 20p")
+    elif preset == "slow":
+        lines.append("vpreset presets 0 0\nrpreset presets preset 12meg\ncpreset preset 0 20p")
     elif preset == "released":
         lines.append("vpreset presets 0 0\nrpreset presets preset 1k")
     elif preset == "held":
         lines.append("vpreset presets 0 {vdd}\nrpreset presets preset 1k")
     else:
-        raise BenchError(f"preset is held, released, falling or late, not {preset!r}")
+        raise BenchError(f"preset is held, released, falling, late or slow, not {preset!r}")
     return "\n".join(lines) + "\n"
 
 
@@ -211,7 +216,12 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 
 
 
-def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u")):
+# OPTRAN's stop for decks whose preset falls "slow": the gates are let go at about 170 us,
+# and the bias lines read the same at 600 us as at 1500 us (ac bench at tt, code 16)
+SLOW_STOP = "600u"
+
+
+def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u"), stop="250u"):
     """Run a deck whose .control starts with OPTRAN. The operating point is the end of a
     fixed-step transient from the previous state, and such a run can stop on a step that
     does not converge, so a few other steps are tried, in this order. strict_errorhandling ends
@@ -221,14 +231,14 @@ def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "
 
     That transient starts the compact models' charges from zero, as uic does, and its first
     step kicks every node. The kick is healed only while preset still ties the gates, which
-    is why these decks let preset fall "late", some 80 us in."""
+    is why these decks let preset fall "late", some 80 us in, or "slow" with a stop of 600 us."""
     if "OPTRAN" not in deck:
         raise BenchError(f"the deck of {name} has no OPTRAN placeholder")
     errors = []
     for step in steps:
         try:
             return run(setting, name, deck.replace(
-                "OPTRAN", f"set strict_errorhandling\noptran 0 0 0 {step} 250u 0"))
+                "OPTRAN", f"set strict_errorhandling\noptran 0 0 0 {step} {stop} 0"))
         except BenchError as error:
             errors.append(f"{step}: {error}")
     raise BenchError(f"{name} found no operating point; " + "; ".join(errors))

@@ -13,8 +13,8 @@ import numpy as np
 
 import smallsignal
 import whole
-from filterbench import (CORE, ROOT, STATE, BenchError, Setting, code_bits, fail, last_point, run, small_signal,
-                         supplies, values, with_state)
+from filterbench import (CORE, ROOT, SLOW_STOP, STATE, BenchError, Setting, code_bits, fail, last_point, run,
+                         small_signal, supplies, values, with_state)
 from measure import MeasureError, acresp, blocks, wrdata
 
 CODES = range(32)
@@ -474,7 +474,8 @@ def calibration_deck(setting):
 
 def transistor_f0(setting, code):
     run(setting, "startup", smallsignal.startup_deck(setting, code))
-    small_signal(setting, "filter_ac", with_state(smallsignal.ac_deck(setting, code), setting.folder / "startup.raw"))
+    small_signal(setting, "filter_ac", with_state(smallsignal.ac_deck(setting, code), setting.folder / "startup.raw"),
+                 stop=SLOW_STOP)
     return acresp.load(setting.folder / "ac.txt").f0_hz()
 
 

@@ -12,7 +12,8 @@ import sys
 
 import numpy as np
 
-from filterbench import CORE, BenchError, Setting, fail, small_signal, with_state, STATE, run, static_controls, supplies
+from filterbench import (CORE, SLOW_STOP, BenchError, Setting, fail, small_signal, with_state, STATE, run,
+                         static_controls, supplies)
 from measure import MeasureError, acresp, wrdata
 
 MID_CODE = 16
@@ -37,7 +38,7 @@ def ac_deck(setting, code=MID_CODE):
     return setting.preamble(f"ac at code {code}") + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
-{static_controls(code, "late")}
+{static_controls(code, "slow")}
 {CORE}
 {STATE}
 .control
@@ -60,7 +61,7 @@ def main(which):
         raise BenchError(f"the bench is ac or buffer, not {which!r}")
     setting = Setting()
     run(setting, "startup", startup_deck(setting))
-    small_signal(setting, "ac", with_state(ac_deck(setting), setting.folder / "startup.raw"))
+    small_signal(setting, "ac", with_state(ac_deck(setting), setting.folder / "startup.raw"), stop=SLOW_STOP)
     if which == "ac":
         response = acresp.load(setting.folder / "ac.txt")
         for name in ("f0_hz", "f3db_hz", "fl_hz", "q"):

@@ -47,19 +47,21 @@ class Loop:
 # is the real one, so every load stays in place.
 # The bias loop is cut at the gates of the diode stack, because the capacitor across the
 # follower gives the loop a second path from ibias to vbn.
-# A drawn buffer is cut at the gates on its feedback node, a drawn replica at the two
+# A drawn VDBA or buffer is cut at the gates on its buffer's feedback node, a drawn replica at the two
 # N-gate pseudo-resistors, whose source and well sit on the output.
 BUFFER = Break("buf_qfg", ("xm2",), ("g",), "forward")
 BUFFER_X1 = Break("buf_qfg_x1", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
 BUFFER_X3 = Break("buf_qfg_x3", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
+VDBA1 = Break("vdba1", (), ("g",), "forward", net="xb_xb_gf", model="sg13_lv_nmos")
+VDBA2 = Break("vdba2", (), ("g",), "forward", net="xb_xb_gf", model="sg13_lv_nmos")
 FOLLOWER = Break("bias", ("xda", "xdb", "xdc"), ("g",), "forward")
 REPLICA = Break("replica", ("xu1", "xu2"), ("refn",), "forward")
 REPLICA_DRAWN = Break("replica", (), ("s", "b"), "forward", net="out", model="sg13_lv_pmos", length="0.3u")
 PREAMPLIFIER = Break("strongarm", ("xmas",), ("g",), "forward")
 
 LOOPS = [
-    Loop("buf1", "buffer 1", "xcore.xv1.xb", (("", BUFFER_X1), (".xb", BUFFER)), "filter"),
-    Loop("buf2", "buffer 2", "xcore.xv2.xb", (("", BUFFER_X3), (".xb", BUFFER)), "filter"),
+    Loop("buf1", "buffer 1", "xcore.xv1", (("", VDBA1), (".xb", BUFFER_X1), (".xb.xb", BUFFER)), "filter"),
+    Loop("buf2", "buffer 2", "xcore.xv2", (("", VDBA2), (".xb", BUFFER_X3), (".xb.xb", BUFFER)), "filter"),
     Loop("bias", "bias follower", "xcore.xbias", (("", FOLLOWER),), "filter"),
     Loop("replica", "replica in auto-zero", "xcore.xrep", (("", REPLICA_DRAWN), ("", REPLICA)), "autozero"),
     Loop("comparator", "comparator preamplifier in auto-zero", "xcore.xcmp", (("", PREAMPLIFIER),), "autozero"),

@@ -40,17 +40,18 @@ SECOND_CLOCK = (1.5e-3, 1.734e-3)
 PULL = (22e-6, 35e-6)
 PULL_RESISTANCE = 100e3
 
+# The floating gates, by their names in the drawn VDBAs' flat netlists
 GATES = {
-    "p1": "xcore.xv1.xu1.gp",
-    "n1": "xcore.xv1.xu1.gn",
-    "buffer1_in": "xcore.xv1.xb.gi",
-    "buffer1_fb": "xcore.xv1.xb.gf",
-    "p2a": "xcore.xv2.xu1.gp",
-    "n2a": "xcore.xv2.xu1.gn",
-    "p2b": "xcore.xv2.xu2.gp",
-    "n2b": "xcore.xv2.xu2.gn",
-    "buffer2_in": "xcore.xv2.xb.gi",
-    "buffer2_fb": "xcore.xv2.xb.gf",
+    "p1": "xcore.xv1.xu1_gp",
+    "n1": "xcore.xv1.xu1_gn",
+    "buffer1_in": "xcore.xv1.xb_xb_gi",
+    "buffer1_fb": "xcore.xv1.xb_xb_gf",
+    "p2a": "xcore.xv2.xu1_gp",
+    "n2a": "xcore.xv2.xu1_gn",
+    "p2b": "xcore.xv2.xu2_gp",
+    "n2b": "xcore.xv2.xu2_gn",
+    "buffer2_in": "xcore.xv2.xb_xb_gi",
+    "buffer2_fb": "xcore.xv2.xb_xb_gf",
 }
 FSM_OUTPUTS = ["c0", "c1", "c2", "c3", "c4", "presetd", "azd", "rstd", "stepd", "strobed", "cal_pwrd", "doned"]
 NODES = ["vout", "vcm", "vin", "vdd", "xcore.z1", "xcore.z2", "xcore.w1", "clka", "ena"]

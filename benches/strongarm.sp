@@ -9,8 +9,8 @@
 .include ../cells/inv_lv.sp
 .include ../cells/strongarm.sp
 
-* vrefh is the threshold tap th of the calibration ladder: 0.70 V from 94 kOhm
-.param vrefl=0.45 vrefh=0.70 vhold=0.6 cramp=0.625p tint=32u
+* vrefh is the threshold tap th of the calibration ladder: 0.704 V from 94 kOhm
+.param vrefl=0.45 vrefh=0.704 vhold=0.6 cramp=0.625p tint=32u
 .param tper=38u taz0=1u taz1=33u tfirst=33u
 .csparam vsupply={vdd}
 

@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from filterbench import (CORE, ROOT, BenchError, Setting, fail, small_signal, with_state, STATE, run,
+from filterbench import (CORE, ROOT, SLOW_STOP, BenchError, Setting, fail, small_signal, with_state, STATE, run,
                          static_controls, supplies, values)
 from measure import MeasureError, acresp, tone, wrdata
 
@@ -123,7 +123,7 @@ def small_signal_deck(setting, code):
     return setting.preamble("ac and noise at the calibrated code") + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
-{static_controls(code, "late")}
+{static_controls(code, "slow")}
 {CORE}
 {STATE}
 .control
@@ -242,7 +242,8 @@ def main():
     # The code is final two cycles before cal_done, and preset falls on the edge of cal_done.
     # The later runs start from a point before that edge, so their own RC lets the gates go.
     before = figures.pop("done_s") - PERIOD
-    log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held, before))
+    log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held, before),
+                       stop=SLOW_STOP)
     response = acresp.load(setting.folder / "ac.txt")
     figures["f0_hz"] = response.f0_hz()
     figures["f3db_hz"] = response.f3db_hz()

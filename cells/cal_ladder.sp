@@ -1,5 +1,5 @@
 * Calibration ladder: step and comparator threshold from one rppd string
-* The ramp runs from vrefl to th, five eighths of the way up the string, and the
+* The ramp runs from vrefl to th, near five eighths of the way up the string, and the
 * step t1 - vrefl is 1/N of that, so only resistor ratios reach the trim.
 .subckt cal_ladder vrefl vrefh t1 th en vdd vss
 
@@ -8,8 +8,8 @@ xen en enb vdd vss inv_lv
 
 * string, 1 uA while enabled
 xr1 t1 vrefl vss rppd w=0.5u l=21.60u $ step, 11.24 kOhm
-xr2 th t1 vss rppd w=0.5u l=440.83u $ 229.3 kOhm: (r1 + r2)/r1 = N = 21.4 for the replica's two units, set from the calibrated f0 at the three corners with the drawn blocks extracted
-xr3 top th vss rppd w=0.5u l=277.5u $ 144.3 kOhm puts th at 0.625 of the string, 0.70 V
+xr2 th t1 vss rppd w=0.5u l=447.73u $ 232.9 kOhm: (r1 + r2)/r1 = N = 21.72 for the replica's two units, set from the calibrated f0 at the three corners and the ten seeds with VDBA1, VDBA2, the replica and the array extracted
+xr3 top th vss rppd w=0.5u l=270.60u $ 140.7 kOhm keeps the string at 384.8 kOhm, so the step is the same 11.7 mV and th sits at 0.634 of the string, 0.704 V
 
 * enable switch above both taps, so its resistance never reaches the ratio
 xsw top enb vrefh vdd sg13_lv_pmos w=2u l=0.13u

@@ -109,10 +109,11 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
    * - 16
      - THD is judged on the schematic though the requirement is after extraction.
      - serious
-     - The units, buffers, replica and capacitor array are drawn and keyed in the main
-       configuration, so the whole bench and its THD row run on their extracted netlists at
-       every corner. The VDBAs' own wiring, the bias, ladder and comparator are not drawn.
-     - whole: thd; signoff/pending (layout)
+     - VDBA1 and VDBA2 (their units and buffers placed and wired), the replica and the
+       capacitor array are drawn and keyed in the main configuration, so the whole bench and
+       its THD row run on their extracted netlists at every corner (row 45). The bias,
+       ladder, comparator and phase-lead resistors are not drawn.
+     - whole: thd
    * - 17
      - The lv NMOS has an intrinsic gain of only 25 to 37 in weak inversion. A five-transistor
        unit has 55 MOhm at its output: the replica ramp droops by about 70% and the buffer
@@ -264,7 +265,7 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - The ramp cannot widen toward 400 mV: at ss_cold the replica's slope falls 1% at 0.744 V
        and 5% at 0.811 V (code 31), and the output cascode leaves triode only below 0.75 V.
      - budget
-     - The ramp keeps its end at th, 0.70 V (0.45 to 0.70 V).
+     - The ramp keeps its end near th, 0.70 V (0.45 to 0.70 V; th is 0.704 V since row 47).
      - drawn replica: ramp row
    * - 39
      - Magic writes every finger of a drawn MOS as its own transistor (504 in a unit), and the
@@ -338,3 +339,68 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        only 23 are left under the 250-cycle limit. The datasheet asks for vin's DC level to
        be settled before cal_en.
      - startup: code_first and code_second are printed
+   * - 45
+     - Drawn as separate units and buffers, the VDBAs ran with no wire between a unit's
+       output and its buffer, nor between VDBA2's two units, so the z node's capacitance and
+       the buses' coupling were left out of every figure.
+     - moderate
+     - layout/vdba1.py and layout/vdba2.py place the drawn unit and buffer cells and wire
+       them; VDBA2's z runs about 400 um up to buffer 2's input plate and adds 34 fF. Each VDBA
+       has a configuration of its own whose row is its excess phase at 10 kHz as a follower
+       onto its capacitor through the lead resistor, at most 1.9 degrees either way: -1.01,
+       -0.26 and -1.64 deg for VDBA1, -0.98, -0.18 and -1.69 deg for VDBA2 at tt, ss_cold and
+       ff_hot, extracted, and -0.54 to -1.81 deg at the five crossings (datasheet, Crossings).
+     - vdba1 and vdba2 configurations: phase row, DRC, LVS; whole on both extracted
+   * - 46
+     - At the hot crossings with the low supply the drawn replica's ramp at code 16 falls
+       under the 230 mV of its row: 216.6 mV at ss, 1.08 V, 70 C with wcs passives and
+       227.9 mV at ff, 1.08 V, 70 C with bcs passives (``signoff sim signoff/replica.toml
+       ramp --corner ss_cold --at temp=70`` and ``--corner ff_hot --at vdd=1.08``, outside
+       CI). The input pair's gm/Id in weak inversion falls from 35.2 to 28.2 /V between 0 and
+       70 C while the tail stays at 28.9 to 29.4 nA; at 1.08 V the output cascode of the
+       replica loses about 1.2%, and the extracted replica sits about 3.8% below its
+       schematic, which alone reads 225.0 mV at ss and 70 C.
+     - moderate
+     - Open. A tail that rises with absolute temperature would hold gm; f0 after
+       calibration at the crossings is not run yet.
+     - signoff/pending (ramp_hot_crossings)
+   * - 47
+     - Drawing the VDBAs gave every mismatch seed a new draw (their devices' names and order
+       changed), and sample 6 at tt calibrated to 9484 Hz, under the limit; the corners sat
+       0.3% lower than with the VDBAs from schematics (working-tree sign-off run, N = 21.4).
+     - serious
+     - N set again to 21.72 with the step unchanged and th at 0.704 V (doc/failures.md,
+       "Mismatch seed under the limit once the VDBAs were drawn"): the ten seeds at tt give
+       9670 to 10199 Hz about a mean of 9966 Hz. Where the rest of tt's tracking error comes
+       from is not traced.
+     - whole: f0_mismatch, f0 at every corner
+   * - 48
+     - The .ac decks took their operating point from an OPTRAN transient that stopped with the
+       bias lines still moving: at code 18 and tt vbn was 4 mV low and the model bench read
+       the transistors' f0 as 8.84 kHz instead of 10.05 kHz.
+     - serious
+     - Preset falls through 240 us and OPTRAN runs to 600 us in every deck whose .ac gives a
+       figure; the bias lines read the same there as at 1500 us (ac bench at tt, code 16).
+       The stability bench keeps the 120 us release; how far its margins move with the
+       longer one was not run.
+     - model: f0_error_pct; whole: f0; ac
+   * - 49
+     - The model builds each VDBA from the unit's and the buffer's own cells, so it leaves out
+       the VDBAs' wiring (VDBA2's z line adds 34 fF to C2's node). With the VDBAs drawn, its
+       f0 lies 0.44, 1.80 and 1.93% above the transistors' at tt, ss_cold and ff_hot, against
+       the 2% of the model row, and at tt it finds code 17 where the transistors find 18.
+     - moderate
+     - None yet. The model bench could take the Z and W nodes' capacitance from the extracted
+       VDBA netlists as it takes the array's from its own.
+     - model: f0_error_pct at every corner
+   * - 50
+     - With the VDBAs drawn and N = 21.72, thirty seeds at tt (``make mc``, @MC@) give a sigma
+       of 1.71% about 9966 Hz, 9670 to 10348 Hz, against the 1.67% that puts three sigma
+       inside the 5% limit; mean minus three sigma is 9454 Hz. f0 over the tail current of
+       the code found spreads by 0.89%, the code step's rounding adds about 0.74%, and the
+       replica's mismatch against the filter about 1.2%.
+     - serious
+     - Open. The replica's mismatch is the largest part: more area in the replica's pair and
+       mirror, or more units in the replica, would shrink it.
+     - ``make mc``; whole: f0_mismatch on ten seeds; signoff/pending (mc_sigma)
+

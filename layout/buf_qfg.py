@@ -618,15 +618,17 @@ def draw_buffer(name, scale):
     return sheet.cell
 
 
+# The VDBA scripts import this one and place these two cells.
 cells = [draw_buffer("buf_qfg_x1", 1), draw_buffer("buf_qfg_x3", 3)]
 
-# both drawings side by side, for the picture
-both = layout.create_cell("buf_qfg")
-x = 0.0
-for cell in cells:
-    box = cell.dbbox()
-    both.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
-    x += box.width() + 20.0
+if __name__ == "__main__":
+    # both drawings side by side, for the picture
+    both = layout.create_cell("buf_qfg")
+    x = 0.0
+    for cell in cells:
+        box = cell.dbbox()
+        both.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
+        x += box.width() + 20.0
 
-os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
-layout.write(out_path)
+    os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
+    layout.write(out_path)

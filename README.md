@@ -21,31 +21,31 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-Figures of the sign-off run on a clean clone of commit 2971121 (`.ci/run`, 20.3 minutes on 8
-cores, 132 CPU-minutes), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs) and
-ff_hot (1.32 V, 70 C, passives bcs). The unit, both buffers, the replica and the capacitor
-array come from their extracted layouts and every other block from its schematic. That run
-ended `SIGNOFF PASS` for the whole filter and for each of the four drawn blocks. The
-thirty-seed row comes from `make mc` on commit 9ec97d3, whose circuits are the same.
+Figures of the sign-off run @RUN@, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs)
+and ff_hot (1.32 V, 70 C, passives bcs). VDBA1 and VDBA2 (their units and buffers placed and
+wired), the replica and the capacitor array come from their extracted layouts and every
+other block from its schematic. That run ended `SIGNOFF PASS` for the whole filter and for
+each of the six drawn-block configurations (the unit, the buffers, VDBA1, VDBA2, the replica
+and the array). The thirty-seed row comes from `make mc` @MC@.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 9.87 kHz (code 17) | 9.98 kHz (code 18) | 9.96 kHz (code 17) |
-| -3 dB point | | 9.92 kHz | 9.76 kHz | 10.24 kHz |
-| Q (project row) | 0.672 to 0.742 | 0.710 | 0.692 | 0.727 |
-| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 9.97 kHz (code 29), 9.98 kHz (code 9) | | |
-| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.63 to 10.28 kHz (codes 16 to 18) | | |
-| f0 over thirty mismatch seeds (`make mc`) | sigma at most 1.67% | sigma 1.37% about 9855 Hz, 9.63 to 10.28 kHz | | |
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.05 kHz (code 18) | 9.92 kHz (code 18) | 9.91 kHz (code 17) |
+| -3 dB point | | 10.12 kHz | 9.73 kHz | 10.22 kHz |
+| Q (project row) | 0.672 to 0.742 | 0.712 | 0.693 | 0.729 |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.06 kHz (code 30), 9.95 kHz (code 9) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.67 to 10.20 kHz (codes 17 and 18) | | |
+| f0 over thirty mismatch seeds (`make mc`) | sigma at most 1.67% | sigma 1.71% about 9966 Hz, 9.67 to 10.35 kHz: missed, in signoff/pending | | |
 | cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
 | supply power, calibration off | at most 3.6 uW | 1.92 uW | 1.68 uW | 2.28 uW |
-| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.4 dBc | -60.3 dBc | -63.2 dBc |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 121.3 uVrms | 107.6 uVrms | 139.8 uVrms |
-| gain at 100 kHz | at most -30 dB | -39.2 dB | -38.4 dB | -39.6 dB |
-| buffer gain Vw/Vz | at least 0.95 | 0.991 to 1.001 over the corners | | |
+| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.9 dBc | -60.2 dBc | -63.1 dBc |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 119.7 uVrms | 107.2 uVrms | 139.7 uVrms |
+| gain at 100 kHz | at most -30 dB | -38.9 dB | -38.5 dB | -39.7 dB |
+| buffer gain Vw/Vz | at least 0.95 | 0.9996 to 1.0014 over the corners | | |
 | low-frequency corner at 70 C | at most 20 Hz | | | 0.26 Hz |
-| phase margin, worst loop | at least 60 deg | 77.4 deg | 79.0 deg | 75.1 deg |
-| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.23 mV | 0.15 mV | 0.57 mV |
-| model's calibrated f0 against the transistors' | at most 2% | 1.36% | 1.20% | 1.51% |
+| phase margin, worst loop | at least 60 deg | 77.7 deg | 79.2 deg | 75.4 deg |
+| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.25 mV | 0.27 mV | 0.42 mV |
+| model's calibrated f0 against the transistors' | at most 2% | 0.44% | 1.80% | 1.93% |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
 | FSM through OpenROAD: setup and hold slack, violations | at least 0 ns, 0 | 698.72 ns, 0.0905 ns, 0 | | |
 
@@ -54,8 +54,9 @@ datasheet (doc/datasheet.md) has the schematic and model columns beside these.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
 signoff/pending lists what is still open, with the reason for each, and `make test` prints
-it: the floating-gate drift over seconds, and the blocks not yet drawn. Those two rows are
-the project's own, so signoff does not judge them.
+it: the floating-gate drift over seconds, the replica's ramp at the two hot crossings with a
+1.08 V supply, which CI does not run, and the thirty-seed sigma of 1.71% against the 1.67%
+aimed at. Those three rows are the project's own, so signoff does not judge them.
 
 ## Use
 
@@ -68,9 +69,9 @@ whole sign-off's verdict (20.3 minutes on 8 cores).
 | target | what it writes | time on 8 cores |
 |---|---|---|
 | `make corners` | the whole filter at the three corners and at ibias 80 and 125 nA, into build/signoff/mellow_quad.sim.whole/spec | 4.1 minutes on commit 2971121 |
-| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 20 minutes on commit 9ec97d3 |
+| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 18.4 minutes @MC@ |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
-| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.5 minutes and 22.5 CPU-minutes on a clean clone of commit 2971121 (the bench's three corners in parallel, then the records one corner after another) |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.3 minutes @MODELRUN@ (the bench's three corners in parallel, 6.4 minutes, then the records one corner after another) |
 | `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | 1.4 minutes on a clean clone of commit 2971121 |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),

@@ -3,9 +3,9 @@
 mellow-quad is a second-order low-pass gm-C filter of 10 kHz for IHP SG13G2. Its corner is
 trimmed on every request by a 5-bit successive-approximation search that compares a replica
 transconductor against the chip's 1 MHz clock, so f0 holds over process, supply and
-temperature without a trimmed reference. The transconductor unit, both buffers, the replica
-and the capacitor array are drawn, and the figures below come from the filter with those
-blocks extracted unless a table says otherwise.
+temperature without a trimmed reference. The drawn core is VDBA1, VDBA2 (each its units and
+buffer placed and wired), the replica and the capacitor array, and the figures below come
+from the filter with those blocks extracted unless a table says otherwise.
 
 ## Ports
 
@@ -61,16 +61,16 @@ and the 226 cycles below count from an edge after the timer.
 
 In each trial the replica's two units integrate the ladder step t1 - vrefl onto CR (C/8, 0.625 pF) for
 32 clock periods, and the comparator checks whether the ramp has passed the ladder tap th,
-five eighths of the way from vrefl to vrefh (0.70 V). The bit is kept when the ramp stays
+0.634 of the way from vrefl to vrefh (0.704 V). The bit is kept when the ramp stays
 below th. The replica's fixed tail segment is half an LSB smaller than the filter's, so the
 search rounds to the nearest code. Two units on half the step average their own gm error,
 which the calibration cannot remove, down by the square root of two. The replica's folding
 sources hang on a line of their own, fed by a copy of the tail DAC under the same code, so
 each mirror branch carries half a tail at every code: the mismatch currents of the fold and
 the mirror then scale with gm, and the offset that auto-zero stores at code 16 holds for
-every trial. The ratio of the
-ladder, N = 21.4, was set from the calibrated f0 at the three corners with the drawn blocks
-extracted; only resistor ratios, a capacitor ratio and the clock reach the trim.
+every trial. The ratio of the ladder, N = (th - vrefl)/(t1 - vrefl) = 21.72, was set from the
+calibrated f0 at the three corners and the ten mismatch seeds with the drawn blocks extracted;
+only resistor ratios, a capacitor ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
 ## Blocks
@@ -81,7 +81,7 @@ cal_done rises 226 cycles after the cal_en edge at the pin.
 | buffer | cells/buf_qfg.sp | QFG follower of the same topology, gates coupled through Cs alone | in out vbnb vbp code[4:0] preset vdd vss |
 | buffer 1, buffer 2 (drawn) | cells/buf_qfg_x1.sp, cells/buf_qfg_x3.sp | the buffer at scale 1 and 3 | as the buffer |
 | tail DAC | cells/tail_dac.sp | fixed segment and 1 to 16 LSB segments, drain switches | vb code[4:0] tail vdd vss |
-| VDBA1, VDBA2 | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp code[4:0] preset vcm vdd vss |
+| VDBA1, VDBA2 (drawn) | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp code[4:0] preset vcm vdd vss |
 | replica | cells/replica.sp | two units, step, reset and power switches | t1 out vbn vbp code[4:0] az rst step en vcm vrefl vdd vss |
 | replica unit (drawn) | cells/replica_unit.sp | the unit with one finger less in its fixed tail segment | as the unit |
 | phase-lead resistor | cells/lead_res.sp | 160 kOhm rppd | z c vss |
@@ -97,48 +97,61 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 ## Characteristics
 
-Each figure names its netlist. "extracted" is the filter with the unit, both buffers, the
-replica and the capacitor array from their extracted layouts and the rest from schematics,
-as signoff judges it. These come from the sign-off run on a clean clone of commit 2971121
-(`.ci/run`). "schematic" has every block from its schematic, with estimated wire loads, from
-`signoff sim signoff/mellow_quad.toml whole --samples 0 --at ibias=100n --schematic` on
-commit bbffa7e, whose cells are the same. The ladder ratio is set for the drawn blocks, whose
-parasitics slow both the replica and the filter, so on the schematic the search ends three or
-four codes lower and f0 sits 2.5 to 5.5% low, under the 9.5 kHz limit at tt and ff_hot. The
-model rows are the real-number model's, from the model bench in the same sign-off run.
+Each figure names its netlist. "extracted" is the filter with VDBA1, VDBA2, the replica and
+the capacitor array from their extracted layouts and the rest from schematics, as signoff
+judges it; these come from the sign-off run @RUN@. "schematic" has every block from its
+schematic, with estimated wire loads, from `signoff sim signoff/mellow_quad.toml whole
+--samples 0 --at ibias=100n --schematic` on the same circuits. The ladder ratio is set for
+the drawn blocks, whose parasitics slow both the replica and the filter, so on the schematic
+the search ends three or four codes lower and f0 sits 2.6 to 4.9% below the extracted
+filter's. The model rows are the real-number model's, from the model bench in the sign-off
+run.
 
 | parameter | tt extracted | ss_cold extracted | ff_hot extracted | tt schematic | ss_cold schematic | ff_hot schematic | unit |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.87 | 9.98 | 9.96 | 9.46 | 9.75 | 9.45 | kHz |
-| -3 dB point after calibration | 9.92 | 9.76 | 10.24 | 9.52 | 9.52 | 9.70 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.710 | 0.692 | 0.727 | 0.711 | 0.690 | 0.726 | |
-| calibrated code | 17 | 18 | 17 | 14 | 15 | 13 | |
+| f0 after calibration (-90 degree point) | 10.05 | 9.92 | 9.91 | 9.56 | 9.65 | 9.65 | kHz |
+| -3 dB point after calibration | 10.12 | 9.73 | 10.22 | 9.60 | 9.44 | 9.91 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.712 | 0.693 | 0.729 | 0.710 | 0.692 | 0.726 | |
+| calibrated code | 18 | 18 | 17 | 14 | 15 | 14 | |
 | calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
 | supply power, calibration off | 1.92 | 1.68 | 2.28 | 1.91 | 1.67 | 2.27 | uW |
-| THD, 150 mVpp at 2 kHz | -61.4 | -60.3 | -63.2 | -60.7 | -59.5 | -61.9 | dBc |
-| HD2, HD3 | -64.7, -64.2 | -64.0, -62.6 | -65.5, -66.9 | -64.3, -63.1 | -63.6, -61.6 | -64.5, -65.3 | dBc |
-| vout DC minus vcm in the tone run | -0.22 | -0.15 | -0.42 | -0.16 | -0.11 | -0.37 | mV |
-| output noise, 100 Hz to 100 kHz | 121.3 | 107.6 | 139.8 | 127.0 | 110.8 | 148.9 | uVrms |
-| gain at 100 kHz, from 1 kHz | -39.2 | -38.4 | -39.6 | -40.3 | -39.1 | -40.8 | dB |
-| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.4 | 79.0 | 75.1 | | | | deg |
-| vout error 4 to 5 ms after a supply ramp | 0.23 | 0.15 | 0.57 | | | | mV |
+| THD, 150 mVpp at 2 kHz | -61.9 | -60.2 | -63.1 | -60.7 | -59.5 | -62.4 | dBc |
+| HD2, HD3 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | -64.3, -63.1 | -63.6, -61.6 | -65.0, -65.9 | dBc |
+| vout DC minus vcm in the tone run | -0.23 | -0.17 | -0.44 | -0.16 | -0.11 | -0.35 | mV |
+| output noise, 100 Hz to 100 kHz | 119.7 | 107.2 | 139.7 | 126.4 | 111.5 | 148.2 | uVrms |
+| gain at 100 kHz, from 1 kHz | -38.9 | -38.5 | -39.7 | -40.1 | -39.3 | -40.4 | dB |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.7 | 79.2 | 75.4 | | | | deg |
+| vout error 4 to 5 ms after a supply ramp | 0.25 | 0.27 | 0.42 | | | | mV |
 | replica output still moving at the end of auto-zero | 0.33 | 0.06 | 0.69 | 0.72 | 0.22 | 1.17 | mV per 2 cycles |
 | model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
-| model bench, transistors: code, and f0 after calibration | 17, 9.87 | 18, 9.98 | 17, 9.95 | | | | kHz |
-| model's f0 error (at most 2%) | 1.36 | 1.20 | 1.51 | | | | % |
+| model bench, transistors: code, and f0 after calibration | 18, 10.05 | 18, 9.92 | 17, 9.91 | | | | kHz |
+| model's f0 error (at most 2%) | 0.44 | 1.80 | 1.93 | | | | % |
 
-With ibias at 80 nA the calibration leaves 9.97 kHz at code 29 and Q 0.724; at 125 nA it
-leaves 9.98 kHz at code 9 and Q 0.703 (extracted, same run). The ten mismatch seeds of that
-run leave 9.63 to 10.28 kHz at codes 16 to 18.
+With ibias at 80 nA the calibration leaves 10.06 kHz at code 30 and Q 0.727; at 125 nA it
+leaves 9.95 kHz at code 9 and Q 0.705 (extracted, same run). The ten mismatch seeds of that
+run leave 9.67 to 10.20 kHz at codes 17 and 18, about a mean of 9966 Hz. The model leaves out
+the VDBAs' own wiring (VDBA2's z line alone adds 34 fF), which is part of why its f0 sits
+above the transistors' at every corner, and at ff_hot its error is 1.93% of the 2% allowed
+(design review row 49).
 
 ### Mismatch
 
-`make mc` (thirty fixed seeds at tt and ibias 100 nA, drawn blocks extracted, commit 9ec97d3,
-20 minutes on 8 cores) leaves the calibrated f0 at a mean of 9855 Hz with a sigma of 135 Hz,
-1.37% of the mean, from 9626 to 10276 Hz. The search ends at code 16 on six seeds, 17 on 21
-and 18 on three, and Q stays between 0.698 and 0.719. Three sigma, 4.1%, fits inside the 5%
-of the limit; the mean sits 1.45% below 10 kHz, so the low tail is the nearer edge. CI runs
-the first ten of these seeds (9626 to 10276 Hz, see Characteristics).
+`make mc` (thirty fixed seeds at tt and ibias 100 nA, drawn blocks extracted, @MC@, 18.4
+minutes on 8 cores) leaves the calibrated f0 at a mean of 9966 Hz with a sigma of 171 Hz,
+1.71% of the mean, from 9670 to 10348 Hz. The search ends at code 17 on sixteen seeds, 18 on
+twelve and 19 on two, and Q stays between 0.702 and 0.730. Three sigma, 5.1%, does not fit
+inside the 5% of the limit: mean minus three sigma is 9454 Hz, and the sigma misses the
+1.67% that the project aims at (signoff/pending, mc_sigma). Every one of the thirty seeds
+calibrates inside 9.5 to 10.5 kHz. CI runs the first ten of these seeds (see
+Characteristics).
+
+Where the spread comes from, from the same thirty runs: f0 divided by the tail current of the
+code that each seed found spreads by 0.89% (1 sigma), the filter's own gm/C mismatch, which
+the calibration cannot see; the rounding of a code step of about 2.5% adds about 0.74%; the
+rest, about 1.2% by subtracting the squares, is the replica's mismatch against the filter. The earlier record, a sigma of
+1.37% about 9855 Hz (commit 9ec97d3), had the VDBAs from their schematics; the drawn VDBAs
+bring their own device names, so every seed is a new draw, and a sigma taken from thirty
+seeds is itself uncertain by about 13%.
 
 Auto-zero stores the replica's offset at code 16 only. The replica's folding sources hang on a
 copy of the tail DAC under the same code, so every mismatch current in the replica scales with
@@ -150,14 +163,14 @@ The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us
 FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the FSM holds it
 and starts the search when the timer ends. Preset then stays high until that search is done,
 736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. The first
-calibration leaves codes 17, 18 and 17 at tt, ss_cold and ff_hot, as the whole bench does.
+calibration leaves codes 18, 18 and 17 at tt, ss_cold and ff_hot, as the whole bench does.
 The sensor's DC level then steps from 0 to 0.6 V, which holds vout near the supply until a
-second calibration 0.5 ms later; that one leaves 17, 17 and 16, one code lower at ss_cold and
-ff_hot, because the filter is still coming back from the rail while the replica auto-zeroes
-(design review row 44). The clock runs only while the FSM has work, and the bench says so.
-vout sits 0.23, 0.15 and 0.57 mV from vcm 4 to 5 ms after the ramp at tt, ss_cold and
-ff_hot, and a run started with both Z nodes at vdd leaves that state within 172, 236 and
-103 us (sign-off run of 2971121). A 500 ms run at ff_hot on the first cut's cells peaked at
+second calibration 0.5 ms later; that one leaves 17, 18 and 17, one code lower at tt,
+because the filter is still coming back from the rail while the replica auto-zeroes (design
+review row 44). The clock runs only while the FSM has work, and the bench says so. vout sits
+0.25, 0.27 and 0.42 mV from vcm 4 to 5 ms after the ramp at tt, ss_cold and ff_hot, and a run
+started with both Z nodes at vdd leaves that state within 172, 236 and 103 us (sign-off run
+@RUN@). A 500 ms run at ff_hot on the first cut's cells peaked at
 30.0 mV, 124 ms after the release, which is the drift of design review row 36.
 
 ![Calibrated response at the three corners](response.png)
@@ -171,27 +184,41 @@ ff_hot, and a run started with both Z nodes at vdd leaves that state within 172,
 ![THD against amplitude, real-number model](thd_model.png)
 
 doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
-sign-off run on a clean clone of commit 2971121 (extracted), and the last from the records
-that `make model` wrote from the model bench's parameters on a clean clone of the same commit.
+sign-off run @RUN@ (extracted), and the last from the records that `make model` wrote from
+the model bench's parameters @MODELRUN@.
 
 ## Crossings
 
-CI runs three corners. The crossings that the ranges allow were run once with each block's
-shortest bench: `signoff sim ... --corner C --at temp=T` or `--at vdd=V` for the first three
-rows, and for the passives against the transistors the ac bench run by hand with a header of
-mos_ff and wcs passives, or mos_ss and bcs passives. The filter's ac figures are at code 16,
-before trim, with the capacitor array extracted and the other blocks from their schematics;
-the unit's offset and the array's ratio are extracted, the comparator and buffers schematic.
-Every block kept working, and the untrimmed f0 stays inside the trim range (0.6 to 1.4 of
-nominal current, about -41% to +38% of f0 from code 16).
+CI runs three corners. The crossings that the ranges allow were run once, outside CI, with
+each block's shortest bench, every drawn block from its extracted netlist. The first three
+rows ran as `signoff sim CONFIG BENCH --corner C --at temp=T` or `--at vdd=V`; the two rows
+of passives against the transistors ran the same bench command by hand in a folder of its
+own, with the header that signoff wrote for the nearest corner and its process, passives,
+temperature and supply changed (mos_ff with wcs passives, mos_ss with bcs passives). The
+filter's f0 and Q are the ac bench's, at code 16 before trim; the VDBA columns are each
+VDBA's own row (excess phase at 10 kHz, as a follower onto its capacitor through the lead
+resistor). These two groups ran on the circuits of commit @VDBACOMMIT@, the first that
+draws VDBA1 and VDBA2. The replica's ramp, the comparator's threshold error, the buffers'
+gain, the unit's output current and the array's ratio error come from the same benches on
+commit e3115ac, whose drawn blocks are the same; the comparator is schematic. The array's
+ratio does not depend on the supply, so the ff, 1.08 V, 70 C row repeats ff_hot's deck.
 
-| crossing | f0 at code 16 | Q | comparator threshold error | buffer gain | unit output current | C1:C2:CR error |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, 70 C, passives wcs | 7.75 kHz | 0.704 | 0.02 mV | 0.9987 to 0.9990 | -0.026 nA | 0.14% |
-| ff, 1.32 V, 0 C, passives bcs | 12.00 kHz | 0.713 | 0.16 mV | 0.9991 to 0.9994 | -0.020 nA | 0.18% |
-| ff, 1.08 V, 70 C, passives bcs | 9.56 kHz | 0.725 | 0.10 mV | 0.9988 to 0.9992 | -0.078 nA | not run |
-| ff, 1.32 V, 70 C, passives wcs | 8.25 kHz | 0.699 | not run | not run | not run | not run |
-| ss, 1.08 V, 0 C, passives bcs | 11.44 kHz | 0.719 | not run | not run | not run | not run |
+| crossing | f0 at code 16 | Q | VDBA1, VDBA2 excess phase | replica ramp (230 to 310) | comparator threshold error | buffer 1, buffer 2 gain | unit output current | C1:C2:CR error |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 70 C, passives wcs | 7.59 kHz | 0.709 | -1.04, -0.92 deg | **216.6 mV, missed** | 0.023 mV | 0.99938, 1.0009 | -0.026 nA | 0.14% |
+| ff, 1.32 V, 0 C, passives bcs | 11.73 kHz | 0.721 | -1.14, -1.18 deg | 275.9 mV | 0.156 mV | 0.99985, 1.0017 | -0.020 nA | 0.18% |
+| ff, 1.08 V, 70 C, passives bcs | 9.57 kHz | 0.732 | -1.75, -1.81 deg | **227.9 mV, missed** | 0.096 mV | 0.99961, 1.0012 | -0.078 nA | 0.18% |
+| ff, 1.32 V, 70 C, passives wcs (by hand) | 8.20 kHz | 0.703 | -0.56, -0.54 deg | 232.6 mV | 0.105 mV | 0.99968, 1.0011 | -0.073 nA | 0.14% |
+| ss, 1.08 V, 0 C, passives bcs (by hand) | 11.23 kHz | 0.723 | -1.32, -1.31 deg | 265.0 mV | 0.019 mV | 0.99971, 1.0015 | -0.008 nA | 0.18% |
+
+Every block kept working, and the untrimmed f0 stays inside the trim range (0.6 to 1.4 of
+nominal current, about -41% to +38% of f0 from code 16). The replica's ramp row misses at the
+two hot crossings with the low supply: the input pair's gm/Id in weak inversion falls from
+35.2 to 28.2 /V between 0 and 70 C while the tail stays near 29 nA, the cascode of the
+replica's output loses about 1.2% at 1.08 V, and the extracted replica sits about 3.8% below
+its schematic. The ramp is only the calibration's yardstick: a smaller ramp moves the code
+that the search finds, and f0 after calibration at these crossings is not run yet. The row
+stays open in signoff/pending (design review row 46).
 
 ## Layout
 
@@ -203,10 +230,25 @@ nominal current, about -41% to +38% of f0 from code 16).
 
 ![Capacitor array](img/cap_array_layout.png)
 
+![VDBA1: the unit beside buffer 1, buses below](img/vdba1_layout.png)
+
+![VDBA2: two units mirrored about the z channel, buffer 2 beside them](img/vdba2_layout.png)
+
 The pictures are drawn by doc/plot_layout.py from the GDS that `make gds` builds. The unit is
 11,725 um2, buffer 1 13,969 um2, buffer 2 30,341 um2, the replica 28,518 um2 and the array
-32,664 um2. Each passes the kit's DRC deck and LVS in signoff, and its own row on its extracted
-netlist at every corner (each block's sign-off run in CI on a clean clone of 2971121).
+32,664 um2. VDBA1 places the unit and buffer 1 side by side on one entry row, so the code,
+bias and supply buses run straight under both, and z climbs the channel between them to the
+buffer's input plate: 28,893 um2. VDBA2 mirrors its two units about that channel, so both
+outputs meet in its middle, and places buffer 2 beside the second unit: 95,898 um2, of which
+the band above the units, about 180 by 210 um, is empty, because buffer 2's input plate sits
+at the top of its cell, 400 um above the units' outputs. The picture cells of the unit and
+buffers are the ones placed in the VDBAs. Each of the six passes the kit's DRC deck and LVS in
+signoff, and its own row on its extracted netlist at every corner; each VDBA's own row is its
+excess phase at 10 kHz as a follower onto its capacitor (at most 1.9 degrees either way, half
+of the lag that the Q row allows): -1.01, -0.26 and -1.64 deg for VDBA1 and -0.98, -0.18 and
+-1.69 deg for VDBA2 at tt, ss_cold and ff_hot (`signoff run signoff/vdba1.toml` and
+`signoff/vdba2.toml` in the sign-off run @RUN@). The other blocks' figures are from each
+block's sign-off run in the same CI run.
 
 ## Model, logic and flow
 
@@ -217,22 +259,22 @@ capacitances and the ladder. The bench then runs the calibration blocks with the
 d_cosim and the filter's .ac at the code they find, and prints the model's error against
 that f0.
 
-In the sign-off run of 2971121 the model finds the transistors' code at every corner, and its
-f0 lies 1.36, 1.20 and 1.51% above theirs at tt, ss_cold and ff_hot (Characteristics). The
-calibration blocks alone find the same codes as the whole filter, 17, 18 and 17.
+In the sign-off run @RUN@ the model finds the transistors' code at ss_cold and ff_hot and one
+code lower at tt (17 against 18), and its f0 lies 0.44, 1.80 and 1.93% above theirs at tt,
+ss_cold and ff_hot (Characteristics). The calibration blocks alone find the same codes as the
+whole filter, 18, 18 and 17.
 
-The long records come from `make model` on a clean clone of commit 2971121, outside CI (16.5
-minutes and 22.5 CPU-minutes: the bench's three corners in parallel, then model/records.py on
-each corner's parameter file, about 4 CPU-minutes a corner). Only the units compress in the
-model, so its THD leaves out the buffers and the output conductance, and at 150 mVpp it
-reads -63.9, -62.4 and -66.6 dBc at tt, ss_cold and ff_hot, where the transistors read -61.4,
--60.3 and -63.2 dBc.
+The long records come from `make model` @MODELRUN@, outside CI (the bench's three corners in
+parallel, 6.4 minutes, then model/records.py on each corner's parameter file, 9.9 minutes for
+the three one after another). Only the units compress in the model, so its THD leaves out the
+buffers and the output conductance, and at 150 mVpp it reads -63.9, -62.4 and -66.6 dBc at
+tt, ss_cold and ff_hot, where the transistors read -61.9, -60.2 and -63.1 dBc.
 
 | record | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | THD reaches -46 dBc at 2 kHz | 404 mVpp | 369 mVpp | 467 mVpp |
 | THD reaches -40 dBc at 2 kHz | 546 mVpp | 498 mVpp | not up to 600 mVpp |
-| calibration over ibias 60 to 140 nA (17 points) | 17 of 17 at the nearest code, code 31 up to 70 nA | 17 of 17, code 31 up to 75 nA | 17 of 17, code 31 up to 70 nA |
+| calibration over ibias 60 to 140 nA (17 points) | 17 of 17 at the nearest code, code 31 up to 75 nA | 17 of 17, code 31 up to 75 nA | 17 of 17, code 31 up to 75 nA |
 | calibration over aims a quarter code either side of every code (66 points) | 66 of 66 at the nearest code | 66 of 66 | 66 of 66 |
 
 The logic bench runs the FSM with the model's replica and comparator in Icarus over every code
@@ -244,19 +286,22 @@ The FSM goes through the stock OpenROAD flow on sg13g2_stdcell with slow and fas
 and a 5% derate (flow/README.md). Routed, it has no routing, antenna, electrical or DRC
 violation, apart from 15 density markers that only the chip's fill can clear, and its worst
 slack is 698.72 ns for setup (slow corner) and 0.0905 ns for hold (fast corner) in the
-sign-off run of 2971121.
+sign-off run @RUN@.
 
 ## Known limits of this cut
 
 - The floating gates drift over seconds after preset is released (design review row 36), and
   no bench runs that long in CI.
-- At ibias 80 nA the search ends at code 29, two codes below the top of the range, so a
-  reference current much more than 20% low leaves the trim at code 31 (the model's records of
-  commit 2971121 put code 31 at 70 nA and below at tt, 75 nA and below at ss_cold).
-- The mismatch mean sits 1.45% below 10 kHz (see Mismatch), so the low side of the f0 window
-  is the nearer one over the seeds.
-- VDBA1 and VDBA2 are not drawn as blocks of their own, and the bias, the replica's folding
-  line, the ladder and the comparator are not drawn.
+- At ibias 80 nA the search ends at code 30, one code below the top of the range, so a
+  reference current much more than 20% low leaves the trim at code 31 (the model's records
+  @MODELRUN@ put code 31 at 75 nA and below at every corner).
+- The model leaves out the VDBAs' own wiring, and its f0 error at ff_hot is 1.93% of the 2%
+  allowed (design review row 49).
+- The bias, the replica's folding line, the ladder, the comparator and the phase-lead
+  resistors are not drawn; they run from their schematics with estimated wire loads.
+- VDBA2's outline holds an empty band of about 180 by 210 um above its units (see Layout).
+- The replica's ramp misses its 230 mV floor at the two hot crossings with a 1.08 V supply
+  (see Crossings), and f0 after calibration at the crossings is not run.
 - A calibration asked for while a sensor DC step still holds the filter at the rail can end
   one code low (design review row 44).
 - A cal_en edge inside the 512-cycle preset timer waits for the timer's end, so at wake
