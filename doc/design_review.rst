@@ -394,7 +394,7 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        VDBA netlists as it takes the array's from its own.
      - model: f0_error_pct at every corner
    * - 50
-     - With the VDBAs drawn and N = 21.72, thirty seeds at tt (``make mc``, @MC@) give a sigma
+     - With the VDBAs drawn and N = 21.72, thirty seeds at tt (``make mc``, commit 0b6a909) give a sigma
        of 1.71% about 9966 Hz, 9670 to 10348 Hz, against the 1.67% that puts three sigma
        inside the 5% limit; mean minus three sigma is 9454 Hz. f0 over the tail current of
        the code found spreads by 0.89%, the code step's rounding adds about 0.74%, and the

@@ -21,12 +21,12 @@ PMOS holds each gate's DC level.
 
 ## Results
 
-Figures of the sign-off run @RUN@, at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs)
+Figures of the sign-off run of commit 0b6a909 (`signoff run` of each configuration in that commit's working tree), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs)
 and ff_hot (1.32 V, 70 C, passives bcs). VDBA1 and VDBA2 (their units and buffers placed and
 wired), the replica and the capacitor array come from their extracted layouts and every
 other block from its schematic. That run ended `SIGNOFF PASS` for the whole filter and for
 each of the six drawn-block configurations (the unit, the buffers, VDBA1, VDBA2, the replica
-and the array). The thirty-seed row comes from `make mc` @MC@.
+and the array). The thirty-seed row comes from `make mc` on commit 0b6a909.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -64,14 +64,14 @@ aimed at. Those three rows are the project's own, so signoff does not judge them
 on commit 2971121, most of it the calibration transient). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
-whole sign-off's verdict (20.3 minutes on 8 cores).
+whole sign-off's verdict (20.3 minutes on 8 cores on a clean clone of commit 2971121).
 
 | target | what it writes | time on 8 cores |
 |---|---|---|
 | `make corners` | the whole filter at the three corners and at ibias 80 and 125 nA, into build/signoff/mellow_quad.sim.whole/spec | 4.1 minutes on commit 2971121 |
-| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 18.4 minutes @MC@ |
+| `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 18.4 minutes on commit 0b6a909 |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
-| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.3 minutes @MODELRUN@ (the bench's three corners in parallel, 6.4 minutes, then the records one corner after another) |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.3 minutes on commit 0b6a909 (the bench's three corners in parallel, 6.4 minutes, then the records one corner after another) |
 | `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | 1.4 minutes on a clean clone of commit 2971121 |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),

@@ -99,7 +99,7 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 Each figure names its netlist. "extracted" is the filter with VDBA1, VDBA2, the replica and
 the capacitor array from their extracted layouts and the rest from schematics, as signoff
-judges it; these come from the sign-off run @RUN@. "schematic" has every block from its
+judges it; these come from the sign-off run of commit 0b6a909. "schematic" has every block from its
 schematic, with estimated wire loads, from `signoff sim signoff/mellow_quad.toml whole
 --samples 0 --at ibias=100n --schematic` on the same circuits. The ladder ratio is set for
 the drawn blocks, whose parasitics slow both the replica and the filter, so on the schematic
@@ -136,7 +136,7 @@ above the transistors' at every corner, and at ff_hot its error is 1.93% of the 
 
 ### Mismatch
 
-`make mc` (thirty fixed seeds at tt and ibias 100 nA, drawn blocks extracted, @MC@, 18.4
+`make mc` (thirty fixed seeds at tt and ibias 100 nA, drawn blocks extracted, commit 0b6a909, 18.4
 minutes on 8 cores) leaves the calibrated f0 at a mean of 9966 Hz with a sigma of 171 Hz,
 1.71% of the mean, from 9670 to 10348 Hz. The search ends at code 17 on sixteen seeds, 18 on
 twelve and 19 on two, and Q stays between 0.702 and 0.730. Three sigma, 5.1%, does not fit
@@ -170,7 +170,7 @@ because the filter is still coming back from the rail while the replica auto-zer
 review row 44). The clock runs only while the FSM has work, and the bench says so. vout sits
 0.25, 0.27 and 0.42 mV from vcm 4 to 5 ms after the ramp at tt, ss_cold and ff_hot, and a run
 started with both Z nodes at vdd leaves that state within 172, 236 and 103 us (sign-off run
-@RUN@). A 500 ms run at ff_hot on the first cut's cells peaked at
+of commit 0b6a909). A 500 ms run at ff_hot on the first cut's cells peaked at
 30.0 mV, 124 ms after the release, which is the drift of design review row 36.
 
 ![Calibrated response at the three corners](response.png)
@@ -184,8 +184,8 @@ started with both Z nodes at vdd leaves that state within 172, 236 and 103 us (s
 ![THD against amplitude, real-number model](thd_model.png)
 
 doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
-sign-off run @RUN@ (extracted), and the last from the records that `make model` wrote from
-the model bench's parameters @MODELRUN@.
+sign-off run of commit 0b6a909 (extracted), and the last from the records that `make model` wrote from
+the model bench's parameters on commit 0b6a909.
 
 ## Crossings
 
@@ -197,7 +197,7 @@ own, with the header that signoff wrote for the nearest corner and its process, 
 temperature and supply changed (mos_ff with wcs passives, mos_ss with bcs passives). The
 filter's f0 and Q are the ac bench's, at code 16 before trim; the VDBA columns are each
 VDBA's own row (excess phase at 10 kHz, as a follower onto its capacitor through the lead
-resistor). These two groups ran on the circuits of commit @VDBACOMMIT@, the first that
+resistor). These two groups ran on the circuits of commit 0b6a909, the first that
 draws VDBA1 and VDBA2. The replica's ramp, the comparator's threshold error, the buffers'
 gain, the unit's output current and the array's ratio error come from the same benches on
 commit e3115ac, whose drawn blocks are the same; the comparator is schematic. The array's
@@ -247,8 +247,8 @@ signoff, and its own row on its extracted netlist at every corner; each VDBA's o
 excess phase at 10 kHz as a follower onto its capacitor (at most 1.9 degrees either way, half
 of the lag that the Q row allows): -1.01, -0.26 and -1.64 deg for VDBA1 and -0.98, -0.18 and
 -1.69 deg for VDBA2 at tt, ss_cold and ff_hot (`signoff run signoff/vdba1.toml` and
-`signoff/vdba2.toml` in the sign-off run @RUN@). The other blocks' figures are from each
-block's sign-off run in the same CI run.
+`signoff/vdba2.toml` in the sign-off run of commit 0b6a909). The other blocks' figures are from each
+block's sign-off run of the same commit.
 
 ## Model, logic and flow
 
@@ -259,12 +259,12 @@ capacitances and the ladder. The bench then runs the calibration blocks with the
 d_cosim and the filter's .ac at the code they find, and prints the model's error against
 that f0.
 
-In the sign-off run @RUN@ the model finds the transistors' code at ss_cold and ff_hot and one
+In the sign-off run of commit 0b6a909 the model finds the transistors' code at ss_cold and ff_hot and one
 code lower at tt (17 against 18), and its f0 lies 0.44, 1.80 and 1.93% above theirs at tt,
 ss_cold and ff_hot (Characteristics). The calibration blocks alone find the same codes as the
 whole filter, 18, 18 and 17.
 
-The long records come from `make model` @MODELRUN@, outside CI (the bench's three corners in
+The long records come from `make model` on commit 0b6a909, outside CI (the bench's three corners in
 parallel, 6.4 minutes, then model/records.py on each corner's parameter file, 9.9 minutes for
 the three one after another). Only the units compress in the model, so its THD leaves out the
 buffers and the output conductance, and at 150 mVpp it reads -63.9, -62.4 and -66.6 dBc at
@@ -286,7 +286,7 @@ The FSM goes through the stock OpenROAD flow on sg13g2_stdcell with slow and fas
 and a 5% derate (flow/README.md). Routed, it has no routing, antenna, electrical or DRC
 violation, apart from 15 density markers that only the chip's fill can clear, and its worst
 slack is 698.72 ns for setup (slow corner) and 0.0905 ns for hold (fast corner) in the
-sign-off run @RUN@.
+sign-off run of commit 0b6a909.
 
 ## Known limits of this cut
 
@@ -294,7 +294,7 @@ sign-off run @RUN@.
   no bench runs that long in CI.
 - At ibias 80 nA the search ends at code 30, one code below the top of the range, so a
   reference current much more than 20% low leaves the trim at code 31 (the model's records
-  @MODELRUN@ put code 31 at 75 nA and below at every corner).
+  of commit 0b6a909 put code 31 at 75 nA and below at every corner).
 - The model leaves out the VDBAs' own wiring, and its f0 error at ff_hot is 1.93% of the 2%
   allowed (design review row 49).
 - The bias, the replica's folding line, the ladder, the comparator and the phase-lead
