@@ -15,23 +15,24 @@ mkdir -p build; signoff sim $(CONFIG) $(1) 2>&1 | tee build/$(2).log; \
 if grep -q "not measured\|exited with\|error:" build/$(2).log; then echo "$(2): a run gave no value" >&2; exit 1; fi
 endef
 
-# One whole-filter run at tt and ibias 100 nA. signoff sim prints every figure and each row's
-# verdict; a missed row is printed as missed and is no error of make.
-typ:
+# One whole-filter run at tt and ibias 100 nA, on the drawn blocks that merged extracts. signoff
+# sim prints every figure and each row's verdict; a missed row is printed as missed and is no
+# error of make.
+typ: merged
 	@$(call sim_report,whole --corner tt --samples 0 --at ibias=100n,typ)
 
 # the whole filter at every corner of the configuration
-corners:
+corners: merged
 	@$(call sim_report,whole --samples 0,corners)
 
 # thirty fixed-seed mismatch samples at tt (CI runs ten)
-mc:
+mc: merged
 	@$(call sim_report,whole --corner tt --samples 30 --at ibias=100n,mc)
 
 # The model bench at every corner, then the model's long records from each corner's parameters.
 # records.py gets absolute paths, because under a relative --out it does not find its own runs.
 MODEL_RUNS := build/model/runs
-model:
+model: merged
 	@$(call sim_report,model --samples 0 --out $(MODEL_RUNS),model)
 	@if [ -f model/records.py ]; then \
 		for params in $(MODEL_RUNS)/spec/model/*/params.json; do \

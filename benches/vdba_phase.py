@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One VDBA as a follower, integrating onto its capacitor through its lead resistor, at code 16:
+"""One VDBA as a follower, integrating onto its capacitor through its phase-lead resistor, at code 16:
 the excess phase of its integrator at 10 kHz, which sets Q.
 
     python3 benches/vdba_phase.py vdba1|vdba2      excess_deg unity_khz offset_mv
@@ -74,7 +74,7 @@ vsrc src 0 dc 0.6 ac 1
 rsrc src p 10k
 xdut p w z w vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss {name}
 
-* integrating capacitor behind its lead resistor, and the load on W
+* integrating capacitor behind its phase-lead resistor, and the load on W
 {inlined("lead_res")}
 {capacitor()}
 {LOADS[name]}

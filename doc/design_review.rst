@@ -345,9 +345,10 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        the buses' coupling were left out of every figure.
      - moderate
      - layout/vdba1.py and layout/vdba2.py place the drawn unit and buffer cells and wire
-       them; VDBA2's z runs about 400 um up to buffer 2's input plate and adds 34 fF. Each VDBA
+       them; VDBA2's z runs about 400 um up to buffer 2's input plate and adds 34 fF (VDBA1's
+       z 13 fF; the capacitances on z in the netlists that ``make merged`` extracts). Each VDBA
        has a configuration of its own whose row is its excess phase at 10 kHz as a follower
-       onto its capacitor through the lead resistor, at most 1.9 degrees either way: -1.01,
+       onto its capacitor through the phase-lead resistor, at most 1.9 degrees either way: -1.01,
        -0.26 and -1.64 deg for VDBA1, -0.98, -0.18 and -1.69 deg for VDBA2 at tt, ss_cold and
        ff_hot, extracted, and -0.54 to -1.81 deg at the five crossings (datasheet, Crossings).
      - vdba1 and vdba2 configurations: phase row, DRC, LVS; whole on both extracted
@@ -357,9 +358,11 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        227.9 mV at ff, 1.08 V, 70 C with bcs passives (``signoff sim signoff/replica.toml
        ramp --corner ss_cold --at temp=70`` and ``--corner ff_hot --at vdd=1.08``, outside
        CI). The input pair's gm/Id in weak inversion falls from 35.2 to 28.2 /V between 0 and
-       70 C while the tail stays at 28.9 to 29.4 nA; at 1.08 V the output cascode of the
+       70 C while the tail stays at 28.9 to 29.4 nA (operating point of the replica bench,
+       outside CI, on the blocks of commit e3115ac); at 1.08 V the output cascode of the
        replica loses about 1.2%, and the extracted replica sits about 3.8% below its
-       schematic, which alone reads 225.0 mV at ss and 70 C.
+       schematic, which alone reads 225.0 mV at ss and 70 C (the same command with
+       ``--schematic``).
      - moderate
      - Open. A tail that rises with absolute temperature would hold gm; f0 after
        calibration at the crossings is not run yet.
@@ -367,17 +370,20 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
    * - 47
      - Drawing the VDBAs gave every mismatch seed a new draw (their devices' names and order
        changed), and sample 6 at tt calibrated to 9484 Hz, under the limit; the corners sat
-       0.3% lower than with the VDBAs from schematics (working-tree sign-off run, N = 21.4).
+       0.3% lower than with the VDBAs from schematics (``signoff run`` of the main configuration
+       in the working tree before commit 0b6a909, N = 21.4, extracted).
      - serious
      - N set again to 21.72 with the step unchanged and th at 0.704 V (doc/failures.md,
        "Mismatch seed under the limit once the VDBAs were drawn"): the ten seeds at tt give
-       9670 to 10199 Hz about a mean of 9966 Hz. Where the rest of tt's tracking error comes
+       9670 to 10199 Hz about a mean of 9966 Hz (sign-off run of 0b6a909, extracted). Where the rest of tt's tracking error comes
        from is not traced.
      - whole: f0_mismatch, f0 at every corner
    * - 48
      - The .ac decks took their operating point from an OPTRAN transient that stopped with the
        bias lines still moving: at code 18 and tt vbn was 4 mV low and the model bench read
-       the transistors' f0 as 8.84 kHz instead of 10.05 kHz.
+       the transistors' f0 as 8.84 kHz instead of 10.05 kHz (``signoff sim ... model --corner
+       tt`` before commit 0b6a909, and its .ac deck rerun in plain ngspice with the longer
+       release, extracted).
      - serious
      - Preset falls through 240 us and OPTRAN runs to 600 us in every deck whose .ac gives a
        figure; the bias lines read the same there as at 1500 us (ac bench at tt, code 16).
@@ -386,7 +392,7 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - model: f0_error_pct; whole: f0; ac
    * - 49
      - The model builds each VDBA from the unit's and the buffer's own cells, so it leaves out
-       the VDBAs' wiring (VDBA2's z line adds 34 fF to C2's node). With the VDBAs drawn, its
+       the VDBAs' wiring (VDBA2's z line adds 34 fF to C2's node, extracted). With the VDBAs drawn, its
        f0 lies 0.44, 1.80 and 1.93% above the transistors' at tt, ss_cold and ff_hot, against
        the 2% of the model row, and at tt it finds code 17 where the transistors find 18.
      - moderate

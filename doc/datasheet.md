@@ -130,7 +130,8 @@ run.
 With ibias at 80 nA the calibration leaves 10.06 kHz at code 30 and Q 0.727; at 125 nA it
 leaves 9.95 kHz at code 9 and Q 0.705 (extracted, same run). The ten mismatch seeds of that
 run leave 9.67 to 10.20 kHz at codes 17 and 18, about a mean of 9966 Hz. The model leaves out
-the VDBAs' own wiring (VDBA2's z line alone adds 34 fF), which is part of why its f0 sits
+the VDBAs' own wiring (VDBA2's z line alone adds 34 fF, the sum of the capacitances on z in
+the extracted VDBA2 that `make merged` writes), which is part of why its f0 sits
 above the transistors' at every corner, and at ff_hot its error is 1.93% of the 2% allowed
 (design review row 49).
 
@@ -196,7 +197,7 @@ of passives against the transistors ran the same bench command by hand in a fold
 own, with the header that signoff wrote for the nearest corner and its process, passives,
 temperature and supply changed (mos_ff with wcs passives, mos_ss with bcs passives). The
 filter's f0 and Q are the ac bench's, at code 16 before trim; the VDBA columns are each
-VDBA's own row (excess phase at 10 kHz, as a follower onto its capacitor through the lead
+VDBA's own row (excess phase at 10 kHz, as a follower onto its capacitor through the phase-lead
 resistor). These two groups ran on the circuits of commit 0b6a909, the first that
 draws VDBA1 and VDBA2. The replica's ramp, the comparator's threshold error, the buffers'
 gain, the unit's output current and the array's ratio error come from the same benches on
@@ -216,7 +217,8 @@ nominal current, about -41% to +38% of f0 from code 16). The replica's ramp row 
 two hot crossings with the low supply: the input pair's gm/Id in weak inversion falls from
 35.2 to 28.2 /V between 0 and 70 C while the tail stays near 29 nA, the cascode of the
 replica's output loses about 1.2% at 1.08 V, and the extracted replica sits about 3.8% below
-its schematic. The ramp is only the calibration's yardstick: a smaller ramp moves the code
+its schematic (operating points of the replica bench, outside CI, on the blocks of commit
+e3115ac). The ramp is only the calibration's yardstick: a smaller ramp moves the code
 that the search finds, and f0 after calibration at these crossings is not run yet. The row
 stays open in signoff/pending (design review row 46).
 

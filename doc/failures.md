@@ -282,14 +282,15 @@ would take about 60 cycles where 23 are left under the 250-cycle limit (design r
 The VDBA bench's first version released preset as the filter's small-signal decks did ("late",
 gates held about 80 us into OPTRAN's transient). At ss_cold the first step of that transient
 kicked VDBA2's follower for longer than that, and the .ac ran about an operating point with W
-50 mV from P. The bench now releases preset through 12 MOhm and 20 pF ("slow", held to about
-170 us, transient to 600 us), checks that preset is below 0.15 V when the operating point is
-taken, and the offset is 0.1 mV there.
+50 mV from P (the VDBA bench's first version, run outside CI before commit 0b6a909). The bench
+now releases preset through 12 MOhm and 20 pF ("slow", held to about 170 us, transient to
+600 us) and checks that preset is below 0.15 V when the operating point is taken; W then sits
+0.09 mV from P at ss_cold (sign-off run of vdba2 on commit 0b6a909, extracted).
 
 ## VDBA rows judged on undrawn blocks
 
 A drawn block's configuration hands over that block alone, so a VDBA bench that took its bias
-lines, lead resistor and capacitor from listed schematic cells would be judged as met on the
+lines, phase-lead resistor and capacitor from listed schematic cells would be judged as met on the
 schematic, as the replica's was before (above). The VDBA bench writes those devices into its
 own deck from cells/bias.sp, cells/lead_res.sp and the unit of cells/cap_array.sp, and only the
 VDBA comes from the netlist that signoff hands over.
@@ -298,13 +299,14 @@ VDBA comes from the netlist that signoff hands over.
 
 The planted VDBA2 fault swapped two code bits inside cells/vdba2.sp. Once VDBA2 is drawn, the
 whole filter simulates its extracted netlist, and no simulation of the whole filter reads that
-file, so the patch could not move the model row that it names. The fault now swaps the same two bits where the core wires VDBA2
-(cells/mellow_quad_core.sp), which every bench of the whole filter reads.
+file, so the patch could not move the model row that it names. The fault now swaps the same
+two bits where the core wires VDBA2 (cells/mellow_quad_core.sp), which every bench of the
+whole filter reads; the sign-off run of 0b6a909 catches it on the model row.
 
 ## Mismatch seed under the limit once the VDBAs were drawn
 
-With VDBA1 and VDBA2 drawn, the whole filter's sign-off run (in the working tree, before N
-was set again) left tt at 9846 Hz (code 17), ss_cold at 9950 Hz and ff_hot at 9931 Hz, about
+With VDBA1 and VDBA2 drawn, the whole filter's sign-off run (`signoff run` in the working tree
+before commit 0b6a909, before N was set again, extracted) left tt at 9846 Hz (code 17), ss_cold at 9950 Hz and ff_hot at 9931 Hz, about
 0.3% below the run with the VDBAs from their schematics, and sample 6 of the ten mismatch
 seeds at 9484 Hz (code 16), under the 9.5 kHz limit; the ten seeds averaged 9827 Hz. The
 extracted VDBAs bring their own device names and order, so every seed is a new draw of the
@@ -313,7 +315,8 @@ left open (2.7 sigma). N was set again, from 21.4 to 21.72, by lengthening the l
 middle resistor and shortening its top one by the same amount, so the step stays 11.7 mV
 and th moves from 0.700 to 0.704 V: the ramp's own row reads the same, and the search aims
 1.5% higher. At tt the ten seeds then give 9670 to 10199 Hz, mean 9966 Hz, codes 17 and 18
-(`signoff sim signoff/mellow_quad.toml whole --corner tt`).
+(`signoff sim signoff/mellow_quad.toml whole --corner tt` on the circuits of commit 0b6a909,
+extracted).
 
 ## Small-signal operating point on an unsettled bias line
 
@@ -321,8 +324,8 @@ After N was set again, the model bench at tt found code 18 and read the transist
 that code as 8.84 kHz, where the whole bench read 10.05 kHz. The .ac's operating point is the
 end of OPTRAN's transient, whose first step kicks every node, the bias lines too; with preset
 let go through 120 us ("late") and OPTRAN stopped at 250 us, vbn was still 4 mV low (0.1116
-against 0.1158 V) and vbp 13 mV high. At code 16 the same deck was within 0.1 mV, which is why
-no run had shown it. The decks whose .ac gives a figure (the whole bench's small-signal run,
+against 0.1158 V) and vbp 13 mV high (that deck rerun in plain ngspice, extracted). At code
+16 the ac bench's deck was within 0.1 mV, and no earlier run had shown it. The decks whose .ac gives a figure (the whole bench's small-signal run,
 the ac and buffer benches, the model bench's transistor f0) now release preset through 240 us
 and run OPTRAN to 600 us, where the bias lines read the same as at 1500 us; the model bench
 then reads 10.05 kHz at code 18, and the model's error is 0.44%.
@@ -330,9 +333,10 @@ then reads 10.05 kHz at code 18, and the model's error is 0.44%.
 ## Thirty-seed sigma over its aim with the VDBAs drawn
 
 `make mc` with VDBA1 and VDBA2 drawn and N = 21.72 gave a sigma of 1.71% of the calibrated f0
-(thirty seeds at tt), where the earlier record with the VDBAs from their schematics gave
+(thirty seeds at tt, commit 0b6a909, extracted), where the earlier record with the VDBAs from their schematics gave
 1.37%. The drawn VDBAs give every seed a new draw. The same thirty runs split the spread:
-0.89% is the filter's own gm/C mismatch at the code found, about 0.74% the rounding of the
-code step, and about 1.2% the replica's mismatch against the filter. No fix is made yet; the
+0.89% is the filter's own gm/C mismatch at the code found (f0 over the tail current of that
+code), about 0.74% the rounding of the code step (a uniform spread over one step), and about
+1.2%, by subtracting the squares, the replica's mismatch against the filter. No fix is made yet; the
 item stands in signoff/pending (design review row 50).
 
