@@ -2,7 +2,7 @@
 
 mellow-quad is a second-order gm-C low-pass filter IP for the always-on sensor channel of a
 low-power microcontroller on IHP SG13G2. It sits between a sensor pin and the ADC, runs from
-1.2 V on about 1.8 uW, and tunes its own corner to 10 kHz from the chip's 1 MHz clock
+1.2 V on about 1.9 uW (1.92 uW at tt, sign-off run of 0b6a909, extracted), and tunes its own corner to 10 kHz from the chip's 1 MHz clock
 whenever the controller asks. The transconductors are quasi-floating-gate VDBAs: each input
 pair sees its signal through two equal MIM capacitors, so it takes half the input, and an off
 PMOS holds each gate's DC level.
@@ -55,13 +55,15 @@ datasheet (doc/datasheet.md) has the schematic and model columns beside these.
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
 signoff/pending lists what is still open, with the reason for each, and `make test` prints
 it: the floating-gate drift over seconds, the replica's ramp at the two hot crossings with a
-1.08 V supply, which CI does not run, and the thirty-seed sigma of 1.71% against the 1.67%
-aimed at. Those three rows are the project's own, so signoff does not judge them.
+1.08 V supply, which CI does not run, the thirty-seed sigma of 1.71% against the 1.67%
+aimed at, and f0 after calibration at the crossings that `make corners` does not run yet.
+Those four rows are the project's own, so signoff does not judge them.
 
 ## Use
 
-`make typ` runs the whole filter once at tt and 100 nA and prints every figure (3.9 minutes
-on commit 2971121, most of it the calibration transient). `make test` is what CI runs: it builds the
+`make typ` builds the drawn blocks' netlists, runs the whole filter once at tt and 100 nA and
+prints every figure (4.4 minutes on a fresh clone of commit 917dc10, most of it the calibration
+transient). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
 whole sign-off's verdict (20.3 minutes on 8 cores on a clean clone of commit 2971121).

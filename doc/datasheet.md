@@ -32,9 +32,11 @@ PMOS, whose well sits on the gate's own reference, holds each gate's DC level: v
 filter input, the gate's own signal node everywhere else, so the loop is DC coupled through
 its feedback and AC coupled at its input.
 
-The units and buffers lag about 4 degrees per integrator at 10 kHz, which would lift Q to
-0.78. A 160 kOhm rppd resistor in series with each integrating capacitor (cells/lead_res.sp)
-adds a zero that leads by 2.9 degrees, and Q comes back to 0.71.
+The units and buffers lag a few degrees per integrator at 10 kHz, and each degree of lag lifts
+Q by about 1.2%. A 160 kOhm rppd resistor in series with each integrating capacitor
+(cells/lead_res.sp) adds a zero at 1/(2 pi 160 kOhm 5 pF) = 199 kHz, which leads by 2.9
+degrees at 10 kHz (hand figure). Each VDBA's net excess phase is then -1.01 and -0.98 degrees
+at tt, and Q is 0.712 (sign-off runs of 0b6a909, extracted).
 
 Every tail in the filter, the buffers and the replica is a DAC of its own: 0.6 of nominal
 plus binary segments of 0.8/31, all under fixed gate lines. The code moves every tail
@@ -45,10 +47,12 @@ the FSM holds preset: every floating gate is tied to its reference and the loop 
 DC gain. All gates are released on one clock edge.
 
 A cal_en edge that comes while the preset timer runs is held, and its calibration starts when
-the timer ends. The bias lines take up to 250 us to settle after a supply ramp at ss_cold, and
-an auto-zero made before then stores an offset that spoils the whole search (code 31 at
-ss_cold with the edge 5 us after rst_n). So at wake cal_done comes 738 cycles after rst_n,
-and the 226 cycles below count from an edge after the timer.
+the timer ends. After a supply ramp at ss_cold the folding line is still 16 to 60 mV above its
+settled level during an auto-zero made at once, and the offset stored then spoils the whole
+search (code 31 at ss_cold with the edge 5 us after rst_n, calibration deck of commit
+79c72ff, extracted; design review row 33). So at wake cal_done comes 736 cycles after rst_n
+(start-up bench, sign-off run of 0b6a909), and the 226 cycles below count from an edge after
+the timer.
 
 ### Calibration
 
@@ -307,6 +311,6 @@ sign-off run of commit 0b6a909.
 - A calibration asked for while a sensor DC step still holds the filter at the rail can end
   one code low (design review row 44).
 - A cal_en edge inside the 512-cycle preset timer waits for the timer's end, so at wake
-  cal_done comes about 738 cycles after rst_n.
+  cal_done comes about 736 cycles after rst_n.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.

@@ -340,3 +340,10 @@ code), about 0.74% the rounding of the code step (a uniform spread over one step
 1.2%, by subtracting the squares, the replica's mismatch against the filter. No fix is made yet; the
 item stands in signoff/pending (design review row 50).
 
+## make typ on a fresh clone
+
+On a fresh clone `make typ` stopped at once: the whole bench takes the drawn blocks from
+build/merged, and typ, corners, mc and model did not build it (CI passed because `make test`
+builds it first). Those targets now depend on `make merged`, and `make typ` on a fresh clone
+of 917dc10 ran to its figures in 4.4 minutes.
+
