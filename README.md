@@ -73,8 +73,8 @@ whole sign-off's verdict (20.3 minutes on 8 cores on a clean clone of commit 297
 | `make corners` | the whole filter at the three corners and at ibias 80 and 125 nA, into build/signoff/mellow_quad.sim.whole/spec | 4.1 minutes on commit 2971121 |
 | `make mc` | thirty fixed mismatch seeds at tt (CI runs ten), into build/signoff/mellow_quad.sim.whole/spec/whole, and their figures with each row's spread | 18.4 minutes on commit 0b6a909 |
 | `make layout` | every drawn block into build/, Magic's netlists with their fingers merged, then DRC, LVS and each block's own row | about 5 minutes |
-| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 16.3 minutes on commit 0b6a909 (the bench's three corners in parallel, 6.4 minutes, then the records one corner after another) |
-| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | 1.4 minutes on a clean clone of commit 2971121 |
+| `make model` | the model bench at the three corners (block simulations, the model's and the transistors' calibrated f0), then the model's long records into build/model/CORNER | 17.8 minutes on a clean clone of commit bd21c99, 16.3 minutes on commit 0b6a909 (the bench's three corners in parallel, then the records one corner after another) |
+| `make flow` | the calibration FSM through the stock OpenROAD flow into build/flow, with its worst slack and violation count | 1.6 minutes on a clean clone of commit bd21c99 |
 
 Tools the project needs: signoff (the sign-off command, whose last line is the verdict),
 ngspice 45 with its XSPICE code models and d_cosim, Icarus Verilog, KLayout, OpenROAD and Yosys

@@ -128,6 +128,7 @@ run.
 | vout error 4 to 5 ms after a supply ramp | 0.25 | 0.27 | 0.42 | | | | mV |
 | replica output still moving at the end of auto-zero | 0.33 | 0.06 | 0.69 | 0.72 | 0.22 | 1.17 | mV per 2 cycles |
 | model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
+| model: THD, 150 mVpp at 2 kHz (`make model` records, units' compression only) | -63.9 | -62.4 | -66.6 | | | | dBc |
 | model bench, transistors: code, and f0 after calibration | 18, 10.05 | 18, 9.92 | 17, 9.91 | | | | kHz |
 | model's f0 error (at most 2%) | 0.44 | 1.80 | 1.93 | | | | % |
 
@@ -272,7 +273,8 @@ whole filter, 18, 18 and 17.
 
 The long records come from `make model` on commit 0b6a909, outside CI (the bench's three corners in
 parallel, 6.4 minutes, then model/records.py on each corner's parameter file, 9.9 minutes for
-the three one after another). Only the units compress in the model, so its THD leaves out the
+the three one after another). `make model` on a clean clone of commit bd21c99, whose circuits
+and model are those of 0b6a909, wrote the same records line for line. Only the units compress in the model, so its THD leaves out the
 buffers and the output conductance, and at 150 mVpp it reads -63.9, -62.4 and -66.6 dBc at
 tt, ss_cold and ff_hot, where the transistors read -61.9, -60.2 and -63.1 dBc.
 
@@ -280,8 +282,13 @@ tt, ss_cold and ff_hot, where the transistors read -61.9, -60.2 and -63.1 dBc.
 |---|---|---|---|
 | THD reaches -46 dBc at 2 kHz | 404 mVpp | 369 mVpp | 467 mVpp |
 | THD reaches -40 dBc at 2 kHz | 546 mVpp | 498 mVpp | not up to 600 mVpp |
+| THD at 150 mVpp against tone frequency, 250 Hz to 20 kHz (10 points) | worst -42.3 dBc at 10 kHz; -63.9 at 2 kHz, -46.1 at 5 kHz | worst -41.0 dBc at 10 kHz; -62.4 at 2 kHz, -44.7 at 5 kHz | worst -44.0 dBc at 10 kHz; -66.6 at 2 kHz, -48.4 at 5 kHz |
 | calibration over ibias 60 to 140 nA (17 points) | 17 of 17 at the nearest code, code 31 up to 75 nA | 17 of 17, code 31 up to 75 nA | 17 of 17, code 31 up to 75 nA |
 | calibration over aims a quarter code either side of every code (66 points) | 66 of 66 at the nearest code | 66 of 66 | 66 of 66 |
+
+In the frequency record the first unit's input, vin - vout, grows toward f0 as vout falls
+behind vin, so the model's THD at 150 mVpp is worst at 7 to 10 kHz, 1 to 4 dB inside the
+-40 dBc that the specification sets at 2 kHz; the transistors were run at 2 kHz only.
 
 The logic bench runs the FSM with the model's replica and comparator in Icarus over every code
 and the half-codes between them, comparator offsets of both signs, cal_en inside the preset
