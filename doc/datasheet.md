@@ -128,7 +128,7 @@ run.
 | vout error 4 to 5 ms after a supply ramp | 0.25 | 0.27 | 0.42 | | | | mV |
 | replica output still moving at the end of auto-zero | 0.33 | 0.06 | 0.69 | 0.72 | 0.22 | 1.17 | mV per 2 cycles |
 | model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
-| model: THD, 150 mVpp at 2 kHz (`make model` records, units' compression only) | -63.9 | -62.4 | -66.6 | | | | dBc |
+| model: THD, 150 mVpp at 2 kHz (`make model` records of commit 0b6a909, units' compression only) | -63.9 | -62.4 | -66.6 | | | | dBc |
 | model bench, transistors: code, and f0 after calibration | 18, 10.05 | 18, 9.92 | 17, 9.91 | | | | kHz |
 | model's f0 error (at most 2%) | 0.44 | 1.80 | 1.93 | | | | % |
 
