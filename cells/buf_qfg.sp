@@ -3,7 +3,7 @@
 * attenuation is wasted: a follower's pair only ever sees the small error voltage.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
 * No estimated wiring here, because both drawn scales are simulated from their extracted netlists.
-.subckt buf_qfg in out vbnb vbp code0 code1 code2 code3 code4 preset vdd vss scale=1
+.subckt buf_qfg in out vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd vss scale=1
 
 * preset entry
 xpre preset presetb vdd vss inv_lv
@@ -12,9 +12,18 @@ xpre preset presetb vdd vss inv_lv
 xcsi gi in cap_cmim w=18.26u l=18.26u $ 0.5 pF
 xcsf gf out cap_cmim w=18.26u l=18.26u
 
-* pseudo-resistors on their own signal node, so the follower is DC coupled
-xri gi presetb in in sg13_lv_pmos w=0.3u l=0.3u
-xrf gf presetb out out sg13_lv_pmos w=0.3u l=0.3u
+* hold drives, as in the transconductor unit: full on in preset, the hold lines after
+xhpn hp preset vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhpp hp preset vhp vdd sg13_lv_pmos w=0.6u l=0.13u
+xhnn hn presetb vhn vss sg13_lv_nmos w=0.3u l=0.13u
+xhnp hn presetb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* pseudo-resistors on their own signal node, so the follower is DC coupled; each is a PMOS half
+* from the node and an NMOS half into the gate, as in the transconductor unit
+xrip mi hp in in sg13_lv_pmos w=0.3u l=10u
+xrin gi hn mi vss sg13_lv_nmos w=0.3u l=10u
+xrfp mf hp out out sg13_lv_pmos w=0.3u l=10u
+xrfn gf hn mf vss sg13_lv_nmos w=0.3u l=10u
 
 * pair, 78 nA each per scale at mid code: gm 2.5 uS per scale, 480 kHz into 0.65 pF at scale 1
 xm1 f1 gi tail vss sg13_lv_nmos w={16e-6*scale} l=2u ng={ceil(1.6*scale)}

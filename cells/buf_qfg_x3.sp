@@ -1,4 +1,4 @@
 * Buffer of VDBA2 as drawn: the follower at scale 3
-.subckt buf_qfg_x3 in out vbnb vbp code0 code1 code2 code3 code4 preset vdd vss
-xb in out vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg scale=3
+.subckt buf_qfg_x3 in out vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd vss
+xb in out vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd vss buf_qfg scale=3
 .ends buf_qfg_x3

@@ -2,7 +2,7 @@
 * The unit's fixed tail segment is half an LSB (one finger) smaller than the filter's, so a
 * trial that ends below the threshold tests code - 0.5 and the search rounds to the nearest code.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
-.subckt replica t1 out vbn vbp code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss
+.subckt replica t1 out vbn vbp vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss
 
 * control entry
 xen en enb vdd vss inv_lv
@@ -28,8 +28,8 @@ xh vddr enb vdd vdd sg13_lv_pmos w=1u l=0.13u $ under 1 mV drop at the units' 0.
 * Two units in parallel on half the step average their gm error, which calibration cannot
 * remove, down by the square root of two. az presets every gate, and the N gates' reference
 * is the output, so auto-zero closes both units as one follower and stores their net offset.
-xu1 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
-xu2 plate vcm vcm out out vbn vbp code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
+xu1 plate vcm vcm out out vbn vbp vhp vhn code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
+xu2 plate vcm vcm out out vbn vbp vhp vhn code0 code1 code2 code3 code4 az vcm vddr vss replica_unit
 
 * step: plate from vrefl to t1
 xsa plate stepb vrefl vss sg13_lv_nmos w=0.3u l=0.13u $ tens of kOhm on, against 1 pF and a 4 us reset

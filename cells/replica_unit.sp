@@ -1,4 +1,4 @@
 * Transconductor unit of the replica: ota_qfg with one finger less in the fixed tail segment
-.subckt replica_unit inp inn refp refn out vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss
-xu inp inn refp refn out vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg fixed=46
+.subckt replica_unit inp inn refp refn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss
+xu inp inn refp refn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg fixed=46
 .ends replica_unit
