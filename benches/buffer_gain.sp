@@ -23,6 +23,12 @@ xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9
 xkp vbp vss cap_cmim w=25.8u l=25.8u
 xkb vbnb vss cap_cmim w=25.8u l=25.8u
 
+vcm vcm 0 0.6
+
+* hold lines from a bias block of their own
+ihold vdd ihold 100n
+xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+
 * code 16
 vc0 code0 0 0
 vc1 code1 0 0
@@ -46,9 +52,9 @@ rsrc2 src2 z2 10k
 
 * Each gate input that a buffer drives is taken as its full Cs of 0.5 pF, more than the
 * Cs(1 - a) of about 0.28 pF that it presents.
-xbuf1 z1 w1 vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x1
+xbuf1 z1 w1 vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x1
 cgates1 w1 0 1p $ the two P gates of VDBA2
-xbuf2 z2 w2 vbnb vbp code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x3
+xbuf2 z2 w2 vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd vss buf_qfg_x3
 cgates2 w2 0 1.5p $ N1 and the N gates of both VDBA2 units
 cadc w2 0 2p
 

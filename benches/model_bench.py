@@ -54,7 +54,7 @@ def bias(setting):
 vdd vdd 0 {{vdd}}
 ibias vdd ibias {{ibias}}
 .param ibias={setting.params.get('ibias', '100n')}
-xbias ibias vbn vbnb vbp vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
 """
 
 
@@ -100,7 +100,7 @@ en inn vcm drive 0 -0.5
 vout out 0 dc {VCM} ac 0
 vpreset preset 0 {{vdd}}
 {code_sources(setting, MID_CODE)}
-xdut inp inn inp inn out vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xdut inp inn inp inn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 
 .control
 set wr_singlescale
@@ -179,31 +179,31 @@ rrst rsts rst 1k
 vclk clks 0 0
 rclk clks clk 1k
 vrest rest 0 {level(False)}
-xbias ibias vbn vbnb vbp vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
 
 * buffer 1 into the P inputs of VDBA2's units
 vz1 z1 0 {level(True)}
 vpb1 z1 z1b 0
-xb1 z1b w1 vbnb vbp code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x1
-xp2a w1 rest w1 rest op2a vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xp2b w1 rest w1 rest op2b vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xb1 z1b w1 vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x1
+xp2a w1 rest w1 rest op2a vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xp2b w1 rest w1 rest op2b vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 vop2a op2a 0 {level(False)}
 vop2b op2b 0 {level(False)}
 
 * buffer 2 into the ADC (cload of the supplies) and the N inputs of all three units
 vz2 z2 0 {level(True)}
 vpb2 z2 z2b 0
-xb2 z2b vout vbnb vbp code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x3
-xn1 rest vout vcm vout on1 vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xn2a rest vout rest vout on2a vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xn2b rest vout rest vout on2b vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xb2 z2b vout vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x3
+xn1 rest vout vcm vout on1 vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xn2a rest vout rest vout on2a vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xn2b rest vout rest vout on2b vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 von1 on1 0 {level(False)}
 von2a on2a 0 {level(False)}
 von2b on2b 0 {level(False)}
 
 * divider of a unit wired as VDBA1's
 vdsrc dsrc 0 {level(True)}
-xdiv dsrc rest vcm rest odiv vbn vbp code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xdiv dsrc rest vcm rest odiv vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 vodiv odiv 0 {level(False)}
 
 * phase-lead resistors into C1 and C2, one array each
@@ -219,7 +219,7 @@ xa2 0 c2 0 0 cap_array
 vhold cr 0 {level(True)}
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
 xa3 0 0 cr 0 cap_array
 xcmp cr th clk preset en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -278,7 +278,7 @@ vstep step 0 {{vdd}}
 vrst rst 0 0
 {code_sources(setting, MID_CODE)}
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 
 .control
 {''.join(steps)}
@@ -338,10 +338,10 @@ vstep steps 0 {edges(0, step)}
 rstep steps step 1k
 vclk clks 0 0
 rclk clks clk 1k
-xbias ibias vbn vbnb vbp vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 xcap 0 0 cr 0 cap_array
 xcmp cr th clk az en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -444,10 +444,10 @@ def comparator_offset(setting):
 CALIBRATION_CORE = """
 .subckt calibration_core vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4
 + preset az rst step strobe cal_pwr cmp vdd vss
-xbias ibias vbn vbnb vbp vdd vss bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vdd vss bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
-xrep t1 cr vbn vbpr code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
+xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
 xcap c1 c2 cr vss cap_array
 * C1, C2 and the output rest at the input's DC level, where the quiet filter holds them

@@ -38,6 +38,10 @@ cvrl vrefl 0 10p
 vt1src t1s 0 {vrefl + (vth - vrefl)/nladder}
 rt1 t1s t1 11.3k
 
+* hold lines from a bias block of their own
+ihold vdd ihold 100n
+xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+
 * code 16 and calibration controls through 1 kOhm with 20 ns edges
 vc0 cs0 0 0
 vc1 cs1 0 0
@@ -58,7 +62,7 @@ rrst rsts rst 1k
 vstep steps 0 pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
 rstep steps step 1k
 
-xdut t1 out vbn vbpr code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
+xdut t1 out vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
 cr out 0 {cramp}
 
 .control

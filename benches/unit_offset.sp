@@ -16,6 +16,10 @@ xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
 xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
 xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u
 
+* hold lines from a bias block of their own
+ihold vdd ihold 100n
+xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+
 * inputs, references and output at vcm, preset held, code 16
 vcm vcm 0 0.6
 vout out 0 0.6
@@ -25,7 +29,7 @@ vc1 code1 0 0
 vc2 code2 0 0
 vc3 code3 0 0
 vc4 code4 0 {vdd}
-xdut vcm vcm vcm vcm out vbn vbp code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg
+xdut vcm vcm vcm vcm out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg
 
 .control
 set num_threads=1

@@ -72,7 +72,7 @@ vcm vcm 0 0.6
 * P from the filter's 10 kOhm source, N on W
 vsrc src 0 dc 0.6 ac 1
 rsrc src p 10k
-xdut p w z w vbn vbnb vbp code0 code1 code2 code3 code4 preset vcm vdd vss {name}
+xdut p w z w vbn vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss {name}
 
 * integrating capacitor behind its phase-lead resistor, and the load on W
 {inlined("lead_res")}
