@@ -25,9 +25,10 @@ xkb vbnb vss cap_cmim w=25.8u l=25.8u
 
 vcm vcm 0 0.6
 
-* hold lines from a bias block of their own
-ihold vdd ihold 100n
-xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+* Hold lines at vcm. Both the coupling capacitor and the pseudo-resistor of each buffer gate
+* end on the same signal node, so the line's level does not enter the gain.
+vhp vhp 0 0.6
+vhn vhn 0 0.6
 
 * code 16
 vc0 code0 0 0

@@ -86,6 +86,31 @@ def values(log, names):
     return found
 
 
+def inlined(cell):
+    """The devices of one of the IP's own schematics as lines of this bench, on nets of the same
+    names as its ports. A drawn block's configuration may hand over only that block, so its
+    bias lines and its capacitor are bench circuitry, taken from the schematics that the filter
+    uses rather than retyped."""
+    path = ROOT / "cells" / f"{cell}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError(f"{path} holds no subcircuit {cell}")
+    lines = []
+    for line in body[1].splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if not line.lower().startswith("x"):
+            raise BenchError(f"{path}: {line.split()[0]} is no kit device")
+        name, rest = line.split(None, 1)
+        lines.append(f"x{cell}_{name[1:]} {rest}")
+    return "\n".join(lines)
+
+
 STATE = "* state of the previous run\n"
 
 
@@ -129,9 +154,10 @@ def last_point(raw_path, before=None):
     return names, list(points[earlier[-1]])
 
 
-def with_state(deck, raw_path, before=None):
+def with_state(deck, raw_path, before=None, card=".ic"):
     """The deck with .ic cards that put every node where a raw file left it (or where it was
-    just before a given time), but for the nodes that the deck's own voltage sources drive."""
+    just before a given time), but for the nodes that the deck's own voltage sources drive.
+    card=".nodeset" gives the state as the first guess of an operating point instead."""
     driven = {node.lower() for node in re.findall(r"(?im)^v\S*\s+(\S+)\s+0\s", deck)}
     names, last = last_point(raw_path, before)
     cards = []
@@ -142,7 +168,7 @@ def with_state(deck, raw_path, before=None):
         if kind != "voltage" or "#" in node or node.lower() in driven:
             continue
         # one card each: ngspice misreads a single .ic card that runs to hundreds of entries
-        cards.append(f".ic v({node})={float(value):.9g}\n")
+        cards.append(f"{card} v({node})={float(value):.9g}\n")
     if not cards:
         raise BenchError(f"{raw_path} names no node voltage")
     if STATE not in deck:
@@ -190,7 +216,9 @@ def static_controls(code, preset):
     .ac while the tone run from the same state sat within 2 mV. "slow", through an RC of
     240 us with OPTRAN run to SLOW_STOP, is for the decks whose .ac gives a figure: the kick
     also reaches the bias lines, and on the model bench's .ac at code 18 and tt "late" left vbn
-    4 mV low when the gates were let go (8.84 kHz where the settled state gives 10.05 kHz)."""
+    4 mV low when the gates were let go (8.84 kHz where the settled state gives 10.05 kHz).
+    "edge" falls at 1 us through 1 kOhm, as the FSM lets go at cal_done, for decks that start
+    from the calibration's state one cycle before that edge."""
     lines = ["* digital inputs held, calibration powered down"]
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"vc{bit} cs{bit} 0 {{{value}*vdd}}\nrc{bit} cs{bit} code{bit} 1k")
@@ -202,12 +230,14 @@ def static_controls(code, preset):
         lines.append("vpreset presets 0 0\nrpreset presets preset 6meg\ncpreset preset 0 20p")
     elif preset == "slow":
         lines.append("vpreset presets 0 0\nrpreset presets preset 12meg\ncpreset preset 0 20p")
+    elif preset == "edge":
+        lines.append("vpreset presets 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)\nrpreset presets preset 1k")
     elif preset == "released":
         lines.append("vpreset presets 0 0\nrpreset presets preset 1k")
     elif preset == "held":
         lines.append("vpreset presets 0 {vdd}\nrpreset presets preset 1k")
     else:
-        raise BenchError(f"preset is held, released, falling, late or slow, not {preset!r}")
+        raise BenchError(f"preset is held, released, edge, falling, late or slow, not {preset!r}")
     return "\n".join(lines) + "\n"
 
 

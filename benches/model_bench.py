@@ -49,12 +49,12 @@ def spice_value(text):
     return float(Decimal(match[1]) * Decimal(10) ** SUFFIX.get((match[2] or "").lower(), 0))
 
 
-def bias(setting):
+def bias(setting, preset="preset"):
     return f"""
 vdd vdd 0 {{vdd}}
 ibias vdd ibias {{ibias}}
 .param ibias={setting.params.get('ibias', '100n')}
-xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn {preset} vdd 0 bias
 """
 
 
@@ -100,7 +100,7 @@ en inn vcm drive 0 -0.5
 vout out 0 dc {VCM} ac 0
 vpreset preset 0 {{vdd}}
 {code_sources(setting, MID_CODE)}
-xdut inp inn inp inn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xdut inp inn inp inn out vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 
 .control
 set wr_singlescale
@@ -179,31 +179,31 @@ rrst rsts rst 1k
 vclk clks 0 0
 rclk clks clk 1k
 vrest rest 0 {level(False)}
-xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd 0 bias
 
 * buffer 1 into the P inputs of VDBA2's units
 vz1 z1 0 {level(True)}
 vpb1 z1 z1b 0
-xb1 z1b w1 vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x1
-xp2a w1 rest w1 rest op2a vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xp2b w1 rest w1 rest op2b vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xb1 z1b w1 vbnb vbp vfp vfn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x1
+xp2a w1 rest w1 rest op2a vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xp2b w1 rest w1 rest op2b vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 vop2a op2a 0 {level(False)}
 vop2b op2b 0 {level(False)}
 
 * buffer 2 into the ADC (cload of the supplies) and the N inputs of all three units
 vz2 z2 0 {level(True)}
 vpb2 z2 z2b 0
-xb2 z2b vout vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x3
-xn1 rest vout vcm vout on1 vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xn2a rest vout rest vout on2a vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
-xn2b rest vout rest vout on2b vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xb2 z2b vout vbnb vbp vfp vfn code0 code1 code2 code3 code4 preset vdd 0 buf_qfg_x3
+xn1 rest vout vcm vout on1 vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xn2a rest vout rest vout on2a vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xn2b rest vout rest vout on2b vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 von1 on1 0 {level(False)}
 von2a on2a 0 {level(False)}
 von2b on2b 0 {level(False)}
 
 * divider of a unit wired as VDBA1's
 vdsrc dsrc 0 {level(True)}
-xdiv dsrc rest vcm rest odiv vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
+xdiv dsrc rest vcm rest odiv vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd 0 ota_qfg
 vodiv odiv 0 {level(False)}
 
 * phase-lead resistors into C1 and C2, one array each
@@ -267,7 +267,7 @@ def replica_deck(setting, taps):
 ac lin 1 1 1
 let replica_gate_gm_{code} = real(i(vhold))
 print replica_gate_gm_{code}""")
-    return setting.preamble("replica pair at every code, gates held") + bias(setting) + f"""
+    return setting.preamble("replica pair at every code, gates held") + bias(setting, "az") + f"""
 vcm vcm 0 dc {VCM} ac 1
 vt1 t1 0 dc {taps["t1"]:.9g} ac 1
 vrefl vrefl 0 {taps["vrefl"]:.9g}
@@ -338,7 +338,7 @@ vstep steps 0 {edges(0, step)}
 rstep steps step 1k
 vclk clks 0 0
 rclk clks clk 1k
-xbias ibias vcm vbn vbnb vbp vhp vhn vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn az vdd 0 bias
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
 xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
@@ -444,7 +444,7 @@ def comparator_offset(setting):
 CALIBRATION_CORE = """
 .subckt calibration_core vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4
 + preset az rst step strobe cal_pwr cmp vdd vss
-xbias ibias vcm vbn vbnb vbp vhp vhn vdd vss bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd vss bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
 xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica

@@ -38,9 +38,10 @@ cvrl vrefl 0 10p
 vt1src t1s 0 {vrefl + (vth - vrefl)/nladder}
 rt1 t1s t1 11.3k
 
-* hold lines from a bias block of their own
-ihold vdd ihold 100n
-xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+* Hold lines at vcm. Within the 32 us ramp a half at zero Vgs passes at most some tens of pA
+* (ff and 70 C), under a thousandth of the ramp's charge, so their exact level does not matter.
+vhp vhp 0 0.6
+vhn vhn 0 0.6
 
 * code 16 and calibration controls through 1 kOhm with 20 ns edges
 vc0 cs0 0 0

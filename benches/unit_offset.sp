@@ -16,9 +16,9 @@ xcb cb vbn ca vss sg13_lv_nmos w=11.4u l=10u ng=38
 xcc vbp vbn cb vss sg13_lv_nmos w=11.4u l=10u ng=38
 xdp vbp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u
 
-* hold lines from a bias block of their own
-ihold vdd ihold 100n
-xhold ihold vcm vbnh vbnbh vbph vhp vhn vdd vss bias
+* Preset holds the gates for the whole run, so the hold lines only need a level.
+vhp vhp 0 0.6
+vhn vhn 0 0.6
 
 * inputs, references and output at vcm, preset held, code 16
 vcm vcm 0 0.6

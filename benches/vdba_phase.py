@@ -11,8 +11,8 @@ integrators, in radians), so each degree of lag lifts Q by about 1.2%."""
 import re
 import sys
 
-from filterbench import (ROOT, SLOW_STOP, BenchError, Setting, fail, run, small_signal, static_controls, with_state,
-                         STATE, values)
+from filterbench import (ROOT, SLOW_STOP, BenchError, Setting, fail, inlined, run, small_signal, static_controls,
+                         with_state, STATE, values)
 
 MID_CODE = 16
 
@@ -21,31 +21,6 @@ LOADS = {
     "vdba1": "cgates w vss 1p $ the two P gates of VDBA2",
     "vdba2": "cgates w vss 0.5p $ the N gate of VDBA1\ncadc w vss 2p",
 }
-
-
-def inlined(cell):
-    """The devices of one of the IP's own schematics as lines of this bench, on nets of the same
-    names as its ports. A drawn block's configuration may hand over only that block, so its
-    bias lines and its capacitor are bench circuitry, taken from the schematics that the filter
-    uses rather than retyped."""
-    path = ROOT / "cells" / f"{cell}.sp"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b[^\n]*\n(.*?)^\.ends", text)
-    if not body:
-        raise BenchError(f"{path} holds no subcircuit {cell}")
-    lines = []
-    for line in body[1].splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if not line.lower().startswith("x"):
-            raise BenchError(f"{path}: {line.split()[0]} is no kit device")
-        name, rest = line.split(None, 1)
-        lines.append(f"x{cell}_{name[1:]} {rest}")
-    return "\n".join(lines)
 
 
 def capacitor():
@@ -72,7 +47,7 @@ vcm vcm 0 0.6
 * P from the filter's 10 kOhm source, N on W
 vsrc src 0 dc 0.6 ac 1
 rsrc src p 10k
-xdut p w z w vbn vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss {name}
+xdut p w z w vbn vbnb vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd vss {name}
 
 * integrating capacitor behind its phase-lead resistor, and the load on W
 {inlined("lead_res")}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Whole filter on transistors: calibration with the FSM in d_cosim, then .ac, .noise and
-the 2 kHz tone at the code that the calibration left.
+"""Whole filter on transistors: calibration with the FSM in d_cosim and the 2 kHz tone at the
+input, then .ac, .noise and the tone at the code that the calibration left, the release of the
+gates with the tone present, a long hold with the tone and .ac after it, and an overload.
 
 The floating gates make a plain operating point unsolvable, so every run after the first
 starts from the state that the calibration left (.ic) one cycle before cal_done, while preset
@@ -31,6 +32,24 @@ TONE_HZ = 2e3
 TONE_START = 100e-6
 TONE_SETTLE = 500e-6
 TONE_PERIODS = 2
+
+# The tone runs through the calibration with its peak on the release edge. cal_done rises 226
+# cycles after the enable edge, at 786.3 us, whatever the code.
+RELEASE_EXPECTED = 786.3e-6
+TONE_PHASE_DEG = (90 - 360 * TONE_HZ * RELEASE_EXPECTED) % 360
+RELEASE_WINDOW = (4e-3, 5e-3)
+
+# The hold lasts ten times the slowest gate's time constant at the hottest corner, taken from
+# the input's high-pass corner fl of the ac bench (see the datasheet's hold section). The
+# solver's current tolerance sits a decade under the smallest leakage on a floating node
+# (about 10 fA at 0 C), and gmin at its default would put picoamperes on every gate.
+HOLD_S = 1.0
+HOLD_OPTIONS = ".option abstol=1e-16 chgtol=1e-20 gmin=1e-18"
+
+# The sensor rails the input to 1.2 V for 10 ms from the held state.
+OVERLOAD_AT = 1e-3
+OVERLOAD_S = 10e-3
+RECOVERY_WINDOW = (20e-3, 25e-3)
 
 
 def clock_cards(setting, digital, sine):
@@ -66,10 +85,13 @@ aclk [d_clkd d_clks] d_clk clock_or
 """
 
 
+def tone_source(phase_deg):
+    return f"vin_src src 0 sin(0.6 75m {TONE_HZ:g} 0 0 {phase_deg:.6f})\nrsrc src vin 10k\n"
+
+
 def calibration_deck(setting, digital=(0.0, SINE_FROM), sine=((SINE_FROM, CAL_END),)):
     return setting.preamble("calibration with the FSM in d_cosim") + supplies(setting) + f"""
-vin_src src 0 {{0.6}}
-rsrc src vin 10k
+{tone_source(TONE_PHASE_DEG)}
 
 * The digital timing needs no finer tolerance than the default.
 .option reltol=1e-3
@@ -113,7 +135,7 @@ set wr_vecnames
 set filetype=binary
 tran 1u {CAL_END} uic
 write calibration.raw
-wrdata calibration.txt v(ena) v(doned) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr){tail_probe(setting)}
+wrdata calibration.txt v(ena) v(doned) v(src) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr){tail_probe(setting)}
 .endc
 .end
 """
@@ -162,6 +184,116 @@ meas tran isupply avg supply from={TONE_START + TONE_SETTLE} to={stop}
 .endc
 .end
 """
+
+
+def release_deck(setting, code, phase_deg):
+    stop = 1e-6 + RELEASE_WINDOW[1]
+    return setting.preamble("release at cal_done with the tone present") + supplies(setting, ramp=False) + f"""
+{tone_source(phase_deg)}
+{static_controls(code, "edge")}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5u {stop:.6g} 0 1u
+wrdata release.txt v(preset) v(src) v(vout) v(vcm)
+.endc
+.end
+"""
+
+
+def hold_deck(setting, code):
+    return setting.preamble("hold from the calibration's state, clock stopped") + supplies(setting, ramp=False) + f"""
+vin_src src 0 0.6
+rsrc src vin 10k
+{static_controls(code, "edge")}
+{HOLD_OPTIONS}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+set filetype=binary
+tran 1m {HOLD_S:g} 0 10m
+write hold.raw
+wrdata hold.txt v(vout) v(vcm)
+.endc
+.end
+"""
+
+
+def hold_tone_deck(setting, code):
+    stop = TONE_START + TONE_SETTLE + TONE_PERIODS / TONE_HZ
+    return setting.preamble("2 kHz tone after the hold") + supplies(setting, ramp=False) + f"""
+vin_src src 0 sin(0.6 75m {TONE_HZ:g} {TONE_START})
+rsrc src vin 10k
+{static_controls(code, "released")}
+{HOLD_OPTIONS}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u {stop} 0 0.5u
+wrdata hold_tone.txt v(src) v(vout)
+.endc
+.end
+"""
+
+
+def hold_ac_deck(setting, code):
+    return setting.preamble(".ac after the hold, from its state") + supplies(setting, ramp=False) + f"""
+vin_src src 0 dc 0.6 ac 1
+rsrc src vin 10k
+{static_controls(code, "released")}
+{HOLD_OPTIONS}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let op_offset_mv = (v(vout) - v(vcm))*1e3
+print op_offset_mv
+ac dec 50 1 10meg
+let h = v(vout)/v(src)
+wrdata hold_ac.txt h
+.endc
+.end
+"""
+
+
+def overload_deck(setting, code):
+    back = OVERLOAD_AT + OVERLOAD_S
+    stop = back + RECOVERY_WINDOW[1]
+    return setting.preamble("input railed to 1.2 V for 10 ms after the hold") + supplies(setting, ramp=False) + f"""
+vin_src src 0 pwl(0 0.6 {OVERLOAD_AT:.6g} 0.6 {OVERLOAD_AT + 10e-6:.6g} 1.2 {back:.6g} 1.2 {back + 10e-6:.6g} 0.6)
+rsrc src vin 10k
+{static_controls(code, "released")}
+{HOLD_OPTIONS}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10u {stop:.6g} 0 50u
+wrdata overload.txt v(src) v(vout) v(vcm)
+.endc
+.end
+"""
+
+
+def window_mean(path, start, end, names=("v(vout)", "v(vcm)")):
+    """Mean of the difference of two traces over a window, in mV, from a wrdata file."""
+    data = wrdata.read(path, "tran")
+    wave = dict(zip(data.names, data.vectors))
+    time = data.scale
+    if time[-1] < end or time[0] > start:
+        raise BenchError(f"{path.name} covers {time[0]:g} to {time[-1]:g} s, not the window {start:g} to {end:g} s")
+    grid = np.linspace(start, end, 2001)
+    difference = np.interp(grid, time, wave[names[0]]) - np.interp(grid, time, wave[names[1]])
+    return 1e3 * float(np.mean(difference))
 
 
 def compile_fsm(setting):
@@ -255,8 +387,52 @@ def main():
     figures |= tone.load(setting.folder / "tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
     figures["power_uw"] = values(log, ["isupply"])["isupply"] * setting.vdd * 1e6
 
+    # A mismatch sample judges only the calibrated response; the hold rows run nominal devices.
+    if "mismatch" not in setting.header.read_text():
+        figures |= after_release(setting, code, held, before)
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def after_release(setting, code, held, before):
+    figures = {}
+
+    # the release: the tone goes on with its phase, and preset falls at cal_done
+    phase = (TONE_PHASE_DEG + 360 * TONE_HZ * before) % 360
+    run(setting, "release", with_state(release_deck(setting, code, phase), held, before))
+    data = wrdata.read(setting.folder / "release.txt", "tran")
+    wave = dict(zip(data.names, data.vectors))
+    edge = crossing(data.scale, wave["v(preset)"], setting.vdd / 2, rising=False)
+    figures["release_tone_mv"] = 1e3 * (float(np.interp(edge, data.scale, wave["v(src)"])) - 0.6)
+    figures["release_offset_mv"] = window_mean(setting.folder / "release.txt",
+                                               edge + RELEASE_WINDOW[0], edge + RELEASE_WINDOW[1])
+
+    # the hold, vin at its DC level and the clock stopped
+    run(setting, "hold", with_state(hold_deck(setting, code), held, before))
+    data = wrdata.read(setting.folder / "hold.txt", "tran")
+    wave = dict(zip(data.names, data.vectors))
+    offset = wave["v(vout)"] - wave["v(vcm)"]
+    figures["hold_offset_mv"] = 1e3 * float(offset[-1])
+    figures["hold_last_tenth_mv"] = 1e3 * float(offset[-1] - np.interp(0.9 * HOLD_S, data.scale, offset))
+
+    kept = setting.folder / "hold.raw"
+    run(setting, "hold_tone", with_state(hold_tone_deck(setting, code), kept))
+    result = tone.load(setting.folder / "hold_tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
+    figures["hold_thd_dbc"] = result["thd_dbc"]
+    figures["hold_tone_gain_db"] = result["tone_gain_db"]
+
+    log = run(setting, "hold_ac", with_state(hold_ac_deck(setting, code), kept, card=".nodeset"))
+    figures["hold_op_offset_mv"] = values(log, ["op_offset_mv"])["op_offset_mv"]
+    response = acresp.load(setting.folder / "hold_ac.txt")
+    figures["hold_f0_hz"] = response.f0_hz()
+    figures["hold_q"] = response.q()
+
+    run(setting, "overload", with_state(overload_deck(setting, code), kept))
+    back = OVERLOAD_AT + OVERLOAD_S
+    figures["overload_recovery_mv"] = window_mean(setting.folder / "overload.txt",
+                                                  back + RECOVERY_WINDOW[0], back + RECOVERY_WINDOW[1])
+    return figures
 
 
 if __name__ == "__main__":

@@ -2,7 +2,11 @@
 * Every mirror uses 0.3 um fingers of the same length, exactly as in the
 * tails and folding sources they feed, because the thresholds move with finger width.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
-.subckt bias ibias vcm vbn vbnb vbp vhp vhn vdd vss
+.subckt bias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd vss
+
+* preset entry, as inv_lv
+xpn presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpp presetb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * Unit tail line. At 38 nA/sq the line sits only 40 to 150 mV above vss, too little
 * for a plain diode to saturate, so a follower lifts the reference drain by its Vgs.
@@ -43,8 +47,8 @@ xhrp hx vhp vcm vcm sg13_lv_pmos w=75u l=10u ng=250 $ 250 halves
 xhsa ha vbn vss vss sg13_lv_nmos w=0.3u l=10u $ stack of three, 0.38 nA as in the tails
 xhsb hb vbn ha vss sg13_lv_nmos w=0.3u l=10u
 xhsc hx vbn hb vss sg13_lv_nmos w=0.3u l=10u
-xhfp vss hx vhp vhp sg13_lv_pmos w=4u l=0.5u ng=2 $ follower, wide for a small Vsg: hx stays above the sink's 0.1 V at ss and 0 C
-xhcp vhp vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ 17 nA into the follower
+xhfp vss hx vhp vhp sg13_lv_pmos w=2u l=2u $ follower: hx stays above the sink's 0.1 V at ss and 0 C and 0.1 V under vcm at ff and 70 C
+xhcp vhp hd vdd vdd sg13_lv_pmos w=1.8u l=10u ng=6 $ 2.3 nA into the follower; small, so the release pull of the copy below need not be large
 xkhx hx vss cap_cmim w=10u l=10u $ 0.15 pF, the loop's dominant pole
 
 xhrn hy vhn vcm vss sg13_lv_nmos w=75u l=10u ng=250 $ 250 halves
@@ -53,11 +57,70 @@ xhdb hpb vbn hpa vss sg13_lv_nmos w=0.3u l=10u
 xhdc hd vbn hpb vss sg13_lv_nmos w=0.3u l=10u
 xhpd hd hd vdd vdd sg13_lv_pmos w=0.3u l=10u
 xhps hy hd vdd vdd sg13_lv_pmos w=0.3u l=10u $ 0.38 nA into the replica; saturated down to 0.1 V below vdd
+xhpb hbo hd vdd vdd sg13_lv_pmos w=2.7u l=10u ng=9 $ 3.4 nA more while preset is high: hy slews 1 V in 0.3 ms after power-up, not 2.6 ms
+xhpe hy presetb hbo vdd sg13_lv_pmos w=0.6u l=0.13u
 xhfa vdd hy hfa vss sg13_lv_nmos w=0.3u l=10u $ follower, stack of three: its Vgs keeps hy above vcm at ff and 70 C and under vdd at ss and 0 C
 xhfb hfa hy hfb vss sg13_lv_nmos w=0.3u l=10u
 xhfc hfb hy vhn vss sg13_lv_nmos w=0.3u l=10u
 xhnk vhn vbn vss vss sg13_lv_nmos w=0.3u l=10u $ 1.1 nA
 xkhy hy vss cap_cmim w=25.8u l=25.8u $ 1 pF: the follower's 16 nS drives the whole line, so hy must be the dominant pole
+
+* Filter lines and their release. The filter's units and buffers take vfp and vfn, copies of
+* the hold lines made by followers identical to the loops' own, with the same inputs hx and hy;
+* the replica takes vhp and vhn themselves, so calibration never sees the release below.
+*
+* Preset ties every gate to its reference, and a gate whose input carries a signal would store
+* the signal's value at the release edge (VDBA1's P gate stores vin). So when preset falls,
+* each filter line is pulled past its hold level through a diode of 30 pseudo-resistor halves
+* on vcm, vfp down and vfn up, both by one current that starts at 51 nA: every half in the
+* filter then passes about 1.7 nA, a thousand times its hold current. The pulls are mirrors
+* whose gates were parked at their diodes' voltage and then ramp away at 0.38 nA into 3 pF, so
+* the current falls by e every n*Ut / 0.13 V/ms, about 0.28 ms, and the gates' high-pass
+* corner sweeps from several kHz down through the band; each gate keeps its input's mean, not
+* its last value. Both sides carry the same current, because a pseudo-resistor with one half
+* much stronger than the other pulls its gate back harder on one swing of a signal than on the
+* other and turns the signal into an offset. Once the pull is below the copy follower's own
+* current (1.1 nA on each line, 37 pA a half, 25 times the hold current), the follower holds the
+* line at the hold level, and the hold loops never notice.
+*
+* vfp
+xffp vss hx vfp vfp sg13_lv_pmos w=1u l=2u $ copy of xhfp at half its current density
+xfcp vfp hd vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ 1.1 nA, three copies of the 0.38 nA stack as the vfn follower's sink
+xrdp vfp vfp vcm vcm sg13_lv_pmos w=9u l=10u ng=30 $ diode of 30 halves; with vfp above vcm at ff and 70 C it leaks back well under 1.1 nA
+xrpe vfp presetb rpe vss sg13_lv_nmos w=0.3u l=0.13u $ open while preset is high
+xrpm rpe rgp rpm vss sg13_lv_nmos w=0.3u l=10u $ the pull, a stack of two halves: one lv NMOS of a half's size leaks 0.76 nA at zero Vgs at ff and 70 C, the stack about half that
+xrpn rpm rgp vss vss sg13_lv_nmos w=0.3u l=10u
+xrpd rpd rpd rpr1 vss sg13_lv_nmos w=0.3u l=10u $ parking diode, a stack of six: a third of the pull
+xrpr1 rpr1 rpd rpr2 vss sg13_lv_nmos w=0.3u l=10u
+xrpr2 rpr2 rpd rpr3 vss sg13_lv_nmos w=0.3u l=10u
+xrpr3 rpr3 rpd rpr4 vss sg13_lv_nmos w=0.3u l=10u
+xrpr4 rpr4 rpd rpr5 vss sg13_lv_nmos w=0.3u l=10u
+xrpr5 rpr5 rpd vss vss sg13_lv_nmos w=0.3u l=10u
+xrpc rpc vbp vdd vdd sg13_lv_pmos w=0.3u l=40u $ 17 nA into the parking diode while preset is high
+xrps rpd presetb rpc vdd sg13_lv_pmos w=0.6u l=0.13u $ then off, so the parking switch has nothing to leak from into the ramp
+xrpt rgp preset rpt vss sg13_lv_nmos w=0.3u l=10u $ parks the ramp while preset is high; a long stack of two, because one lv NMOS at zero Vgs leaks 0.76 nA at ff and 70 C, twice the ramp
+xrpu rpt preset rpd vss sg13_lv_nmos w=0.3u l=10u
+xrpa rpa vbn vss vss sg13_lv_nmos w=0.3u l=10u $ stack of three, 0.38 nA: the ramp
+xrpb rpb vbn rpa vss sg13_lv_nmos w=0.3u l=10u
+xrpk rgp vbn rpb vss sg13_lv_nmos w=0.3u l=10u
+xkrp rgp vss cap_cmim w=44.7u l=44.7u $ 3 pF
+*
+* vfn
+xffa vdd hy ffa vss sg13_lv_nmos w=0.3u l=10u $ copy of the stack xhfa to xhfc
+xffb ffa hy ffb vss sg13_lv_nmos w=0.3u l=10u
+xffc ffb hy vfn vss sg13_lv_nmos w=0.3u l=10u
+xfna rfa vbn vss vss sg13_lv_nmos w=0.9u l=10u ng=3 $ three stacks of three, 1.1 nA as xhnk and as the vfp follower's source
+xfnb rfb vbn rfa vss sg13_lv_nmos w=0.9u l=10u ng=3
+xfnc vfn vbn rfb vss sg13_lv_nmos w=0.9u l=10u ng=3
+xrdn vfn vfn vcm vss sg13_lv_nmos w=9u l=10u ng=30 $ diode of 30 halves; with vfn under vcm at ff and 70 C it leaks back about 0.7 nA, under 1.1 nA
+xrne vfn preset rne vdd sg13_lv_pmos w=0.6u l=0.13u $ open while preset is high
+xrnm rne rgn vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ the pull, three times the parking diode; an lv PMOS of a half's size leaks only about 6 pA at zero Vsg at ff and 70 C
+xrnd rnd rnd vdd vdd sg13_lv_pmos w=0.3u l=10u $ parking diode
+xrnc rnc vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ 17 nA out of the parking diode while preset is high
+xrnx rnd preset rnc vss sg13_lv_nmos w=0.3u l=0.13u
+xrnt rgn presetb rnd vdd sg13_lv_pmos w=0.6u l=0.13u $ parks the ramp while preset is high
+xrnk rgn hd vdd vdd sg13_lv_pmos w=0.3u l=10u $ 0.38 nA: the ramp
+xkrn rgn vdd cap_cmim w=44.7u l=44.7u $ 3 pF
 
 * line decoupling
 xkp vbp vss cap_cmim w=25.8u l=25.8u $ 1 pF to vss, so the line starts low after a supply ramp: its diode pulls up fast, its sink pulls down at 68 nA

@@ -3,11 +3,11 @@
 + preset az rst step strobe cal_pwr cmp vdd vss
 
 * bias
-xbias ibias vcm vbn vbnb vbp vhp vhn vdd vss bias
+xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd vss bias
 
 * filter: VDBA1 compares the input with the output, VDBA2 closes the loop on itself
-xv1 vin vout z1 w1 vbn vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss vdba1
-xv2 w1 vout z2 vout vbn vbnb vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss vdba2
+xv1 vin vout z1 w1 vbn vbnb vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd vss vdba1
+xv2 w1 vout z2 vout vbn vbnb vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd vss vdba2
 xl1 z1 c1 vss lead_res
 xl2 z2 c2 vss lead_res
 xcap c1 c2 cr vss cap_array
