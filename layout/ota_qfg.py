@@ -129,9 +129,9 @@ class Mos:
         return sum(self.gates[k]) / 2
 
 
-def inverter(sheet, x, n_y, p_y):
+def inverter(sheet, x, n_y, p_y, pmos_rail=True, nmos_rail=True):
     """Entry inverter with its pmos on the vdd rail below and its nmos on the vss rail above;
-    returns the x of its output strip."""
+    returns the x of its output strip. A source taken off its rail ends on its own diffusion."""
     pmos = sheet.mos("pmos", x, p_y, 0.13, 0.6)
     nmos = sheet.mos("nmos", x, n_y, 0.13, 0.3)
     gate = nmos.gates[0]
@@ -139,8 +139,8 @@ def inverter(sheet, x, n_y, p_y):
     sheet.box(POLY, x + 0.05, p_y + 1.05, gate[1], p_y + 1.35)
     sheet.box(CONT, x + 0.12, p_y + 1.12, x + 0.28, p_y + 1.28)
     sheet.box(METAL[1], x + 0.05, p_y + 1.05, x + 0.35, p_y + 1.35)
-    pmos.pad(0, p_y - 0.7, p_y + 0.6)
-    nmos.pad(0, n_y, n_y + 1.0)
+    pmos.pad(0, p_y - 0.7 if pmos_rail else p_y, p_y + 0.6)
+    nmos.pad(0, n_y, n_y + 1.0 if nmos_rail else n_y + 0.3)
     sheet.box(METAL[1], x + 0.58, p_y, x + 0.74, n_y + 0.3)
     sheet.box(METAL[1], x + 0.51, n_y + 0.3, x + 0.81, n_y + 0.65)
     return x + 0.66
@@ -311,8 +311,6 @@ def draw_unit(layout, cell_name, fixed):
         label(1, pin, x + 0.2, P_Y + 1.2)
         pins[pin] = (x + 0.2, P_Y + 1.2)
         if name == "preset":
-            via(output, N_Y + 0.5, 1, 3)
-            preset_x = output
             continue
         drive = inverter(sheet, x + 1.6, N_Y, P_Y)
         box(METAL[1], output - 0.08, P_Y + 1.05, x + 1.6 + 0.35, P_Y + 1.35)
@@ -321,11 +319,38 @@ def draw_unit(layout, cell_name, fixed):
         hline(2, drive, switch_gate[name], JOG[name], end=0.1)
         vline(2, switch_gate[name], JOG[name], SWITCH_Y - 1.65, end=0.1)
 
+    # hold drives either side of the preset inverter
+    # The hp drive sits left, its gate joined to the preset input in poly and its pmos source on
+    # vhp. The hn drive takes presetb like a code bit's drive, with its nmos source on vhn.
+    preset_x = INVERTER_X["preset"]
+    hp_drive = inverter(sheet, preset_x - 1.6, N_Y, P_Y, pmos_rail=False)
+    box(POLY, preset_x - 1.2, P_Y + 1.05, preset_x + 0.1, P_Y + 1.35)
+    via(preset_x - 1.45, P_Y + 0.3, 1, 2)
+    vline(2, preset_x - 1.45, P_Y + 0.3, P_Y + 0.3)
+    label(2, "vhp", preset_x - 1.45, P_Y + 0.3)
+    pins["vhp"] = (preset_x - 1.45, P_Y + 0.3)
+
+    hn_drive = inverter(sheet, preset_x + 1.6, N_Y, P_Y, nmos_rail=False)
+    box(METAL[1], preset_x + 0.58, P_Y + 1.05, preset_x + 1.95, P_Y + 1.35)
+    box(METAL[1], preset_x + 1.35, N_Y, preset_x + 1.83, N_Y + 0.3)
+    via(preset_x + 1.5, N_Y + 0.15, 1, 2)
+    vline(2, preset_x + 1.5, N_Y + 0.15, N_Y + 0.15)
+    label(2, "vhn", preset_x + 1.5, N_Y + 0.15)
+    pins["vhn"] = (preset_x + 1.5, N_Y + 0.15)
+
+    # hp and hn up the cell on Metal3
+    # The hp drive's own column would run into the vss line across the pair, so hp jogs right
+    # onto the column above the preset inverter.
+    hp_x, hn_x = preset_x + 0.66, hn_drive
+    via(hp_drive, N_Y + 0.5, 1, 3)
+    hline(3, hp_drive, hp_x, N_Y + 0.5)
+    via(hn_drive, N_Y + 0.5, 1, 3)
+
     # rails of the entry row
     ptap(SPINE_LEFT[0] - 0.05, N_Y + 1.0, SPINE_RIGHT[1] + 0.05, N_Y + 1.3, (0, DAC_RIGHT))
     for x1, x2 in (SPINE_LEFT, SPINE_RIGHT):
         box(METAL[1], x1, N_Y + 1.0, x2, 0)
-    entry_left, entry_right = INVERTER_X["preset"] - 0.5, INVERTER_X["S0"] + 1.6 + 1.3
+    entry_left, entry_right = INVERTER_X["preset"] - 2.1, INVERTER_X["S0"] + 1.6 + 1.3
     ntap(entry_left, P_Y - 1.0, entry_right, P_Y - 0.7)
     box(NWELL, entry_left - 0.24, P_Y - 1.24, entry_right + 0.24, P_Y + 0.91)
     label(1, "vss", SPINE_LEFT[0] + 0.13, N_Y + 1.15)
@@ -472,32 +497,57 @@ def draw_unit(layout, cell_name, fixed):
     hline(3, sum(SPINE_LEFT) / 2, 27.08, 100.6, 0.3)
     hline(3, 56.18, sum(SPINE_RIGHT) / 2, 100.6, 0.3)
 
-    # ---------------------------------------------------------------- pseudo-resistors, each in its own well
-    for name, x, gate_line in (("refp", 18.5, 21.6), ("refn", 63.86, 61.73)):
-        device = mos("pmos", x, 102.5, 0.3, 0.3)
-        tie = (x - 0.95, x - 0.55) if name == "refp" else (device.right + 0.55, device.right + 0.95)
+    # ---------------------------------------------------------------- pseudo-resistors
+    # Per gate a PMOS half in a well on its reference, above an NMOS half of the same length. The
+    # reference's well tie is the point that the level above reaches, and both halves run outward
+    # from it, so the two gates see mirror images. hp and hn cross the cell on Metal4.
+    hold_y = {"hp": 103.35, "hn": 103.9}
+    vline(3, hp_x, N_Y + 0.5, hold_y["hp"])
+    via(hp_x, hold_y["hp"], 3, 4)
+    vline(3, hn_x, N_Y + 0.5, hold_y["hn"])
+    via(hn_x, hold_y["hn"], 3, 4)
+    hold_ends = {}
+    for name, tie_x, gate_line in (("refp", 17.55, 21.6), ("refn", 65.39, 61.73)):
+        outward = -1 if name == "refp" else 1
+        tie = (tie_x, tie_x + 0.4)
+        x = tie[0] - 0.55 - 10.68 if outward < 0 else tie[1] + 0.55
+        upper = mos("pmos", x, 102.5, 10, 0.3)
+        lower = mos("nmos", x, 101.0, 10, 0.3)
+        inner, outer = (1, 0) if outward < 0 else (0, 1)
+
+        # well and reference
         ntap(tie[0], 102.45, tie[1], 102.85)
-        box(NWELL, min(tie[0] - 0.24, x - 0.31), 102.19, max(tie[1] + 0.24, device.right + 0.31), 103.11)
-        source, gate_pad = (0, 1) if name == "refp" else (1, 0)
-        pad = device.pads[source]
+        box(NWELL, min(tie[0] - 0.24, x - 0.31), 102.19, max(tie[1] + 0.24, upper.right + 0.31), 103.11)
+        pad = upper.pads[inner]
         box(METAL[1], min(tie[0], pad - 0.08), 102.5, max(tie[1], pad + 0.08), 102.8)
         label(1, name, sum(tie) / 2, 102.65)
         pins[name] = (sum(tie) / 2, 102.65)
-        via(device.pads[gate_pad], 102.65, 1, 2)
-        hline(2, device.pads[gate_pad], gate_line, 102.65)
-        box(POLY, device.gates[0][0], 102.8, device.gates[0][1], 103.5)
-        poly_contact(device.gate_middle(0), 103.35)
-        via(device.gate_middle(0), 103.35, 1, 4)
-        if name == "refp":
-            presetb_left = device.gate_middle(0)
-        else:
-            presetb_right = device.gate_middle(0)
-            via(gate_line, 102.65, 2, 3)
 
-    # presetb up the cell on Metal3, across on Metal4
-    vline(3, preset_x, N_Y + 0.5, 103.35)
-    via(preset_x, 103.35, 3, 4)
-    hline(4, presetb_left, presetb_right, 103.35)
+        # middle node at the outer end, floating gate at the inner end
+        lower.pad(outer, 101.0, 102.8)
+        via(lower.pads[inner], 101.15, 1, 2)
+        hline(2, lower.pads[inner], gate_line, 101.15)
+        if outward > 0:
+            via(gate_line, 101.15, 2, 3)
+
+        # NMOS half's substrate tie on the vss line
+        tap_x = x - 0.7 if outward < 0 else upper.right + 0.7
+        ptap(tap_x - 0.2, 100.45, tap_x + 0.2, 101.3)
+        via(tap_x, 100.6, 1, 3)
+
+        # gate contacts, hp above the PMOS half and hn between the halves
+        middle = upper.gate_middle(0)
+        hp_contact, hn_contact = middle, middle + 3.0 * outward
+        box(POLY, hp_contact - 0.15, 102.8, hp_contact + 0.15, 103.5)
+        poly_contact(hp_contact, 103.35)
+        via(hp_contact, 103.35, 1, 4)
+        box(POLY, hn_contact - 0.15, 101.3, hn_contact + 0.15, 101.75)
+        poly_contact(hn_contact, 101.6)
+        via(hn_contact, 101.6, 1, 4)
+        vline(4, hn_contact, 101.6, hold_y["hn"])
+        hold_ends[name] = (hp_contact, hn_contact)
+    for line, index in (("hp", 0), ("hn", 1)):
+        hline(4, hold_ends["refp"][index], hold_ends["refn"][index], hold_y[line])
 
     # ---------------------------------------------------------------- Cs and Cb, floating gates on the top plates
     # Order Csp Cbp Cbn Csn: each gate's two plates are joined by a TopMetal1 U under them, which
@@ -518,10 +568,10 @@ def draw_unit(layout, cell_name, fixed):
         box(TOP_VIA1, x - 0.21, 104.29, x + 0.21, 104.71)
         box(METAL[5], x - 0.31, 104.19, x + 0.31, 104.81)
         via(x, 104.5, bottom, 5)
-    vline(2, 21.6, 102.1, 104.5)
+    vline(2, 21.6, 101.15, 104.5)
     vline(3, pair.pads[2], 102.7, 104.5)
     hline(3, pair.pads[2], 61.73, 104.5)
-    vline(3, 61.73, 102.65, 104.5)
+    vline(3, 61.73, 101.15, 104.5)
 
     return top, pins
 

@@ -116,6 +116,16 @@ for name, bus_y in BUS_Y.items():
     hline(3, x, mirrored(x), bus_y)
     label(3, "az" if name == "preset" else name, MIDDLE - 12.0, bus_y)
 
+# hold lines, on their own buses below the switched supply
+HOLD_Y = {"vhp": -13.8, "vhn": -14.4}
+for name, bus_y in HOLD_Y.items():
+    x, y = pins[name]
+    for side in SIDES:
+        vline(2, side(x), y, bus_y)
+        via(side(x), bus_y, 2, 3)
+    hline(3, x, mirrored(x), bus_y)
+    label(3, name, MIDDLE - 12.0, bus_y)
+
 # switched supply from each unit's vdd line
 for side in SIDES:
     vline(2, side(VDDR_X), P_Y - 0.85, VDDR_Y)
