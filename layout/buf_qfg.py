@@ -38,6 +38,7 @@ class Sheet:
 
     def __init__(self, name):
         self.cell = layout.create_cell(name)
+        self.pins = {}
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -49,6 +50,7 @@ class Sheet:
 
     def label(self, level, text, x, y):
         self.cell.shapes(TEXT[level]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        self.pins[text] = (snap(x), snap(y))
 
     def hline(self, level, x1, x2, y, width=0.2, end=0.15):
         self.box(METAL[level], min(x1, x2) - end, y - width / 2, max(x1, x2) + end, y + width / 2)
@@ -269,12 +271,13 @@ SEGMENTS = ["S4", "S3", "S2", "S1", "S0"]
 JOG = {"S4": N_Y + 2.0, "S3": N_Y + 1.5, "S2": N_Y + 1.0, "S1": N_Y + 1.5, "S0": N_Y + 2.0}
 INVERTER_X = {"preset": 27.4, "S4": 31.0, "S3": 34.6, "S2": 38.2, "S1": 41.8, "S0": 45.4}
 CODE_BIT = {"S4": 4, "S3": 3, "S2": 2, "S1": 1, "S0": 0}
+HOLD_X = {"hp": INVERTER_X["preset"] - 1.6, "hn": INVERTER_X["preset"] + 1.6}
 VDD_X = -2.0
 
 
-def inverter(sheet, x):
+def inverter(sheet, x, to_vdd=True, to_vss=True):
     """Entry inverter with its pmos on the vdd rail below and its nmos on the vss rail above;
-    returns the x of its output strip."""
+    a source taken off its rail is left for the caller. Returns the x of the output strip."""
     pmos = sheet.mos("pmos", x, P_Y, 0.13, 0.6)
     nmos = sheet.mos("nmos", x, N_Y, 0.13, 0.3)
     gate = nmos.gates[0]
@@ -282,16 +285,18 @@ def inverter(sheet, x):
     sheet.box(POLY, x + 0.05, P_Y + 1.05, gate[1], P_Y + 1.35)
     sheet.box(CONT, x + 0.12, P_Y + 1.12, x + 0.28, P_Y + 1.28)
     sheet.box(METAL[1], x + 0.05, P_Y + 1.05, x + 0.35, P_Y + 1.35)
-    pmos.pad(0, P_Y - 0.7, P_Y + 0.6)
-    nmos.pad(0, N_Y, N_Y + 1.0)
+    if to_vdd:
+        pmos.pad(0, P_Y - 0.7, P_Y + 0.6)
+    if to_vss:
+        nmos.pad(0, N_Y, N_Y + 1.0)
     sheet.box(METAL[1], x + 0.58, P_Y, x + 0.74, N_Y + 0.3)
     sheet.box(METAL[1], x + 0.51, N_Y + 0.3, x + 0.81, N_Y + 0.65)
     return x + 0.66
 
 
 def draw_entry(sheet, rows_of):
-    """Drain switches under the DAC and the entry inverters below them; returns the x of
-    presetb's column."""
+    """Drain switches under the DAC, the entry inverters below them and the hold drives
+    beside the preset inverter; returns the x of the hp and hn columns."""
     switch_gate = {}
     tail_left, tail_right = None, None
     for name in SEGMENTS:
@@ -312,13 +317,12 @@ def draw_entry(sheet, rows_of):
     sheet.via(S_LINE["F"], SWITCH_Y - 0.75, 1, 2)
     sheet.vline(2, S_LINE["F"], SWITCH_Y - 0.75, max(rows_of["F"]) + 0.15)
 
-    preset_x = None
+    presetb_x = None
     for name, x in INVERTER_X.items():
         output = inverter(sheet, x)
         sheet.label(1, "preset" if name == "preset" else f"code{CODE_BIT[name]}", x + 0.2, P_Y + 1.2)
         if name == "preset":
-            sheet.via(output, N_Y + 0.5, 1, 4)
-            preset_x = output
+            presetb_x = output
             continue
         drive = inverter(sheet, x + 1.6)
         sheet.box(METAL[1], output - 0.08, P_Y + 1.05, x + 1.6 + 0.35, P_Y + 1.35)
@@ -327,11 +331,31 @@ def draw_entry(sheet, rows_of):
         sheet.hline(2, drive, switch_gate[name], JOG[name], end=0.1)
         sheet.vline(2, switch_gate[name], JOG[name], SWITCH_Y - 1.65, end=0.1)
 
+    # Hold drives, shaped like the inverters. The hp one sits left of the preset inverter and
+    # takes preset by poly under its own output strip. Its pmos source is vhp, the hn one's
+    # nmos source is vhn, and both pins face down so the level above can drop straight to a bus.
+    x = HOLD_X["hp"]
+    hp_x = inverter(sheet, x, to_vdd=False)
+    sheet.box(POLY, x + 0.05, P_Y + 1.05, INVERTER_X["preset"] + 0.35, P_Y + 1.35)
+    sheet.via(x + 0.15, P_Y + 0.3, 1, 2)
+    sheet.vline(2, x + 0.15, P_Y + 0.3, P_Y)
+    sheet.label(2, "vhp", x + 0.15, P_Y + 0.3)
+
+    x = HOLD_X["hn"]
+    hn_x = inverter(sheet, x, to_vss=False)
+    sheet.box(METAL[1], presetb_x - 0.08, P_Y + 1.05, x + 0.35, P_Y + 1.35)
+    sheet.box(METAL[1], x + 0.07, N_Y - 0.3, x + 0.23, N_Y + 0.3)
+    sheet.via(x + 0.15, N_Y - 0.15, 1, 2)
+    sheet.vline(2, x + 0.15, N_Y - 0.15, N_Y - 0.45)
+    sheet.label(2, "vhn", x + 0.15, N_Y - 0.15)
+    for column in (hp_x, hn_x):
+        sheet.via(column, N_Y + 0.5, 1, 4)
+
     # rails of the entry row
     sheet.ptap(SPINE_LEFT[0] - 0.05, N_Y + 1.0, SPINE_RIGHT[1] + 0.05, N_Y + 1.3, (0, DAC_RIGHT))
     for x1, x2 in (SPINE_LEFT, SPINE_RIGHT):
         sheet.box(METAL[1], x1, N_Y + 1.0, x2, 0)
-    entry_left, entry_right = INVERTER_X["preset"] - 0.5, INVERTER_X["S0"] + 1.6 + 1.3
+    entry_left, entry_right = HOLD_X["hp"] - 0.9, INVERTER_X["S0"] + 1.6 + 1.3
     sheet.ntap(entry_left, P_Y - 1.0, entry_right, P_Y - 0.7)
     sheet.box(NWELL, entry_left - 0.24, P_Y - 1.24, entry_right + 0.24, P_Y + 0.91)
     sheet.label(1, "vss", SPINE_LEFT[0] + 0.13, N_Y + 1.15)
@@ -340,7 +364,7 @@ def draw_entry(sheet, rows_of):
     sheet.via(entry_left + 0.15, P_Y - 0.85, 1, 2)
     sheet.hline(2, VDD_X, entry_left + 0.15, P_Y - 0.85, 0.3)
     sheet.label(2, "vdd", VDD_X, P_Y - 0.85)
-    return preset_x
+    return {"hp": hp_x, "hn": hn_x}
 
 
 # ---------------------------------------------------------------- follower
@@ -536,39 +560,57 @@ def draw_pair(sheet, scale, base):
     return f_straps, gi_y, gf_y
 
 
-def draw_inputs(sheet, base, gi_y, gf_y, preset_x):
-    """Pseudo-resistors, each in a well on its own signal node, the two MIM capacitors with
-    the floating gates on their top plates, and presetb to both pseudo-resistor gates;
-    returns the y where out reaches its pseudo-resistor."""
+def draw_inputs(sheet, base, gi_y, gf_y, hold_x):
+    """Pseudo-resistors, each a pmos half in a well on its own signal node under an nmos half,
+    the two MIM capacitors with the floating gates on their top plates, and the hold lines
+    across to the halves' gates; returns the y where out reaches its pseudo-resistor."""
     y = base
-    gates, nodes = [], []
-    for name, x, gate_line in (("in", 14.5, GI_X), ("out", 66.5, GF_X)):
-        device = sheet.mos("pmos", x, y, 0.3, 0.3)
-        tie = (x - 0.95, x - 0.55) if name == "in" else (device.right + 0.55, device.right + 0.95)
+    upper = y + 1.5
+    hp_gates, hn_gates, nodes = [], [], []
+    for name, x, gate_line in (("in", 5.8, GI_X), ("out", 66.82, GF_X)):
+        pmos = sheet.mos("pmos", x, y, 10, 0.3)
+        nmos = sheet.mos("nmos", x, upper, 10, 0.3)
+        near, far = (1, 0) if name == "in" else (0, 1)
+
+        # reference node on the pmos pad next to its well tie
+        tie = (pmos.right + 0.55, pmos.right + 0.95) if name == "in" else (x - 0.95, x - 0.55)
         sheet.ntap(tie[0], y - 0.05, tie[1], y + 0.35)
-        sheet.box(NWELL, min(tie[0] - 0.24, x - 0.31), y - 0.29, max(tie[1] + 0.24, device.right + 0.31), y + 0.61)
-        source, drain = (0, 1) if name == "in" else (1, 0)
-        pad = device.pads[source]
+        sheet.box(NWELL, min(tie[0] - 0.24, x - 0.31), y - 0.29, max(tie[1] + 0.24, pmos.right + 0.31), y + 0.61)
+        pad = pmos.pads[near]
         sheet.box(METAL[1], min(tie[0], pad - 0.08), y, max(tie[1], pad + 0.08), y + 0.3)
         sheet.via(sum(tie) / 2, y + 0.15, 1, 5)
-        sheet.via(device.pads[drain], y + 0.15, 1, 2)
-        sheet.hline(2, device.pads[drain], gate_line, y + 0.15)
-        device.stub(0, device.top, y + 0.85)
-        sheet.via(device.gate_middle(0), y + 0.85, 1, 4)
-        gates.append(device.gate_middle(0))
+
+        # middle node up the far pads, floating gate off the near nmos pad
+        pmos.pad(far, y, upper + 0.3)
+        sheet.via(nmos.pads[near], upper + 0.15, 1, 2)
+        sheet.hline(2, nmos.pads[near], gate_line, upper + 0.15)
+
+        # pmos gate down to hp, nmos gate up to hn
+        pmos.stub(0, y, y - 0.5)
+        sheet.via(pmos.gate_middle(0), y - 0.5, 1, 3)
+        nmos.stub(0, nmos.top, nmos.top + 0.5)
+        sheet.via(nmos.gate_middle(0), nmos.top + 0.5, 1, 4)
+        hp_gates.append(pmos.gate_middle(0))
+        hn_gates.append(nmos.gate_middle(0))
 
         # signal node up to the bottom plate on Metal5
         nodes.append(sum(tie) / 2)
         sheet.box(METAL[5], nodes[-1] - 0.15, y, nodes[-1] + 0.15, y + 5.5)
-    sheet.vline(4, preset_x, N_Y + 0.5, y + 0.85)
-    sheet.hline(4, gates[0], gates[1], y + 0.85)
+
+    # hold lines: hp across on Metal3, hn on Metal4 above it, both up from the entry row on Metal4
+    hp_y, hn_y = y - 0.5, upper + 0.8
+    sheet.hline(3, hp_gates[0], hp_gates[1], hp_y)
+    sheet.vline(4, hold_x["hp"], N_Y + 0.5, hp_y)
+    sheet.via(hold_x["hp"], hp_y, 3, 4)
+    sheet.hline(4, hn_gates[0], hn_gates[1], hn_y)
+    sheet.vline(4, hold_x["hn"], N_Y + 0.5, hn_y)
 
     # out from the mirror, on the right
     sheet.hline(2, OUT_X, nodes[1], y + 0.15)
 
-    # gi and gf up to their capacitors' top plates
+    # gi and gf up to their capacitors' top plates, over the hn line
     mim_y = y + 5.5
-    via_y = y + 2.0
+    via_y = y + 3.2
     sheet.vline(2, GI_X, gi_y, via_y)
     sheet.vline(2, GF_X, gf_y, via_y)
     cmim = kit_cell("cmim", {"w": f"{MIM_SIZE}u", "l": f"{MIM_SIZE}u"})
@@ -585,12 +627,12 @@ def draw_inputs(sheet, base, gi_y, gf_y, preset_x):
 def draw_buffer(name, scale):
     sheet = Sheet(name)
     rows_of, dac_top = draw_dac(sheet, scale)
-    preset_x = draw_entry(sheet, rows_of)
+    hold_x = draw_entry(sheet, rows_of)
     x_strap, out_strap = draw_mirror(sheet, scale, dac_top)
     f_rows, fold_top, x_drain, out_drain = draw_fold(sheet, scale, x_strap + 1.75)
     pair_base = fold_top + 0.6
     f_straps, gi_y, gf_y = draw_pair(sheet, scale, pair_base)
-    out_y = draw_inputs(sheet, gf_y + 1.2, gi_y, gf_y, preset_x)
+    out_y = draw_inputs(sheet, gf_y + 1.2, gi_y, gf_y, hold_x)
 
     # vss spines up to the pair's tie row
     for x1, x2 in (SPINE_LEFT, SPINE_RIGHT):
@@ -615,11 +657,15 @@ def draw_buffer(name, scale):
 
     # vdd spine up to the folding sources
     sheet.vline(2, VDD_X, P_Y - 0.85, x_strap + 1.9, 0.3)
-    return sheet.cell
+    return sheet.cell, sheet.pins
 
 
-# The VDBA scripts import this one and place these two cells.
-cells = [draw_buffer("buf_qfg_x1", 1), draw_buffer("buf_qfg_x3", 3)]
+# The VDBA scripts import this one and place these two cells. pins[cell][port] is the point
+# of each port label, on the metal that the label names.
+cells, pins = [], {}
+for name, scale in (("buf_qfg_x1", 1), ("buf_qfg_x3", 3)):
+    cell, pins[name] = draw_buffer(name, scale)
+    cells.append(cell)
 
 if __name__ == "__main__":
     # both drawings side by side, for the picture
