@@ -99,11 +99,20 @@ label(3, "vbp", x, y)
 port(2, "vbn", pins["vbn"], 0.1)
 port(2, "vbnb", buffer_pins["vbnb"], 0.1)
 
-# ---------------------------------------------------------------- code and preset buses
+# ---------------------------------------------------------------- code, preset and hold buses
 BUS_Y = {"preset": -9.6, "code4": -10.2, "code3": -10.8, "code2": -11.4, "code1": -12.0, "code0": -12.6}
 for name, bus_y in BUS_Y.items():
     for x, y in (pins[name], buffer_pins[name]):
         via(x, y, 1, 2)
+        vline(2, x, y, bus_y)
+        via(x, bus_y, 2, 3)
+    hline(3, pins[name][0], buffer_pins[name][0], bus_y)
+    label(3, name, pins[name][0], bus_y)
+
+# hold lines, on their own buses below the code buses
+HOLD_Y = {"vhp": -13.8, "vhn": -14.4}
+for name, bus_y in HOLD_Y.items():
+    for x, y in (pins[name], buffer_pins[name]):
         vline(2, x, y, bus_y)
         via(x, bus_y, 2, 3)
     hline(3, pins[name][0], buffer_pins[name][0], bus_y)

@@ -111,7 +111,7 @@ hline(3, gap_x, buffer_vbp_x, buffer_vbp_y)
 label(2, "w", *buffer_pins["out"])
 label(2, "vbnb", *buffer_pins["vbnb"])
 
-# ---------------------------------------------------------------- code, preset and supply buses
+# ---------------------------------------------------------------- code, preset, supply and hold buses
 # Every entry pad of the three blocks drops on Metal2 to its own Metal3 bus underneath.
 BUS_Y = {"preset": -9.6, "code4": -10.2, "code3": -10.8, "code2": -11.4, "code1": -12.0, "code0": -12.6}
 VDD_Y, VDD_DROP = -13.2, VDD_X + 12.0
@@ -129,6 +129,16 @@ for drop_x in (VDD_DROP, mirrored(VDD_DROP), in_buffer(VDD_DROP)):
     via(drop_x, VDD_Y, 2, 3)
 hline(3, VDD_DROP, in_buffer(VDD_DROP), VDD_Y, 0.4)
 label(3, "vdd", MIDDLE, VDD_Y)
+
+# hold lines, on their own buses below the supply bus
+HOLD_Y = {"vhp": -13.8, "vhn": -14.4}
+for name, bus_y in HOLD_Y.items():
+    x, y = pins[name]
+    for drop_x, drop_y in ((x, y), (mirrored(x), y), buffer_pins[name]):
+        vline(2, drop_x, drop_y, bus_y)
+        via(drop_x, bus_y, 2, 3)
+    hline(3, x, buffer_pins[name][0], bus_y)
+    label(3, name, MIDDLE, bus_y)
 
 # vss: the entry rails joined across the channel and the gap
 rail = (N_Y + 1.0, N_Y + 1.3)
