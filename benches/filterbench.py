@@ -246,9 +246,13 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 
 
 
-# OPTRAN's stop for decks whose preset falls "slow": the gates are let go at about 170 us,
-# and the bias lines read the same at 600 us as at 1500 us (ac bench at tt, code 16)
-SLOW_STOP = "600u"
+# OPTRAN's stop for decks whose preset falls "slow": the gates are let go at about 170 us, and
+# the bias block's release of the filter lines then takes about 3.5 ms (its ramps of 0.38 nA
+# into 3 pF), during which every gate's high-pass corner sweeps down from several kHz. By 4.5 ms
+# the lines sit at their hold levels at every corner (unit follower with the tone, tt, ss_cold
+# and ff_hot). Over that span a fixed step of 2 us is tried first.
+SLOW_STOP = "4.5m"
+SLOW_STEPS = ("2u", "1u", "0.5u", "0.25u", "0.1u")
 
 
 def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u"), stop="250u"):

@@ -13,7 +13,7 @@ import numpy as np
 
 import smallsignal
 import whole
-from filterbench import (CORE, ROOT, SLOW_STOP, STATE, BenchError, Setting, code_bits, fail, last_point, run,
+from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, STATE, BenchError, Setting, code_bits, fail, last_point, run,
                          small_signal, supplies, values, with_state)
 from measure import MeasureError, acresp, blocks, wrdata
 
@@ -145,8 +145,8 @@ def loads_deck(setting, preset):
         preset_lines = "vpreset presets 0 pwl(0 0 20u {vdd})\nrpreset presets preset 1k"
         analysis = "set filetype=binary\ntran 0.5u 200u uic\nwrite loads.raw"
     else:
-        # let go late, as static_controls does for every deck whose operating point is OPTRAN's
-        preset_lines = "vpreset presets 0 0\nrpreset presets preset 6meg\ncpreset preset 0 20p"
+        # let go slowly, as static_controls does for every deck whose .ac gives a figure
+        preset_lines = "vpreset presets 0 0\nrpreset presets preset 12meg\ncpreset preset 0 20p"
         analysis = f"""set wr_singlescale
 set wr_vecnames
 OPTRAN
@@ -467,6 +467,13 @@ def calibration_deck(setting):
         raise BenchError("the whole bench's calibration deck no longer has the core, wrdata and write lines")
     deck = deck.replace(CORE, CALIBRATION_CORE + CORE.replace(" mellow_quad_core", " calibration_core"))
 
+    # The whole bench calibrates with its tone at the input; C1 and C2 rest on the input here, so
+    # the input is held at its DC level instead.
+    tone = whole.tone_source(whole.TONE_PHASE_DEG)
+    if deck.count(tone) != 1:
+        raise BenchError("the whole bench's calibration deck no longer has its tone source")
+    deck = deck.replace(tone, "vin_src src 0 {0.6}\nrsrc src vin 10k\n")
+
     # Nothing here starts from the calibration's end state, so only what wrdata reads is kept.
     deck = deck.replace("write calibration.raw\n", "")
     return deck.replace(".control\n", f".control\nsave {written[0]}\n", 1)
@@ -475,7 +482,7 @@ def calibration_deck(setting):
 def transistor_f0(setting, code):
     run(setting, "startup", smallsignal.startup_deck(setting, code))
     small_signal(setting, "filter_ac", with_state(smallsignal.ac_deck(setting, code), setting.folder / "startup.raw"),
-                 stop=SLOW_STOP)
+                 stop=SLOW_STOP, steps=SLOW_STEPS)
     return acresp.load(setting.folder / "ac.txt").f0_hz()
 
 
@@ -551,7 +558,8 @@ def main():
 
     # blocks with their loads, from power-up with preset held
     run(setting, "loads_startup", loads_deck(setting, "held"))
-    small_signal(setting, "loads", with_state(loads_deck(setting, "falling"), setting.folder / "loads.raw"))
+    small_signal(setting, "loads", with_state(loads_deck(setting, "falling"), setting.folder / "loads.raw"),
+                 stop=SLOW_STOP, steps=SLOW_STEPS)
     loads = loads_figures(setting)
     names, last = last_point(setting.folder / "loads.raw")
     state = {name.lower(): value for (name, _), value in zip(names, last)}

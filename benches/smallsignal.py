@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from filterbench import (CORE, SLOW_STOP, BenchError, Setting, fail, small_signal, with_state, STATE, run,
+from filterbench import (CORE, SLOW_STEPS, SLOW_STOP, BenchError, Setting, fail, small_signal, with_state, STATE, run,
                          static_controls, supplies)
 from measure import MeasureError, acresp, wrdata
 
@@ -61,7 +61,7 @@ def main(which):
         raise BenchError(f"the bench is ac or buffer, not {which!r}")
     setting = Setting()
     run(setting, "startup", startup_deck(setting))
-    small_signal(setting, "ac", with_state(ac_deck(setting), setting.folder / "startup.raw"), stop=SLOW_STOP)
+    small_signal(setting, "ac", with_state(ac_deck(setting), setting.folder / "startup.raw"), stop=SLOW_STOP, steps=SLOW_STEPS)
     if which == "ac":
         response = acresp.load(setting.folder / "ac.txt")
         for name in ("f0_hz", "f3db_hz", "fl_hz", "q"):

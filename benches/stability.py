@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from filterbench import (CORE, BenchError, Setting, code_bits, fail, last_point, small_signal,
+from filterbench import (CORE, SLOW_STEPS, SLOW_STOP, BenchError, Setting, code_bits, fail, last_point, small_signal,
                          with_state, STATE, run, static_controls, supplies)
 from measure import MeasureError, wrdata
 from smallsignal import MID_CODE, startup_deck
@@ -236,7 +236,7 @@ def autozero_controls(code):
 
 
 def loop_deck(setting, state, loops):
-    controls = static_controls(MID_CODE, "late") if state == "filter" else autozero_controls(MID_CODE)
+    controls = static_controls(MID_CODE, "slow") if state == "filter" else autozero_controls(MID_CODE)
     saved = [f"v({node})" for node in OP_NODES[state]]
     for loop in loops:
         saved += [f"v({loop.instance}.loop)", f"v.{loop.instance}.vloop#branch"]
@@ -312,9 +312,11 @@ def main():
         loops = [loop for loop in resolved if loop.state == state]
         # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual
         # steps in between, so it tries 1 us first instead of after four failures.
-        steps = ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u") if state == "autozero" else None
         deck = with_state(loop_deck(setting, state, loops), start)
-        log = small_signal(setting, state, deck, steps) if steps else small_signal(setting, state, deck)
+        if state == "autozero":
+            log = small_signal(setting, state, deck, ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u"))
+        else:
+            log = small_signal(setting, state, deck, SLOW_STEPS, SLOW_STOP)
         point = dict(re.findall(r"(?m)^v\((\S+)\)\s*=\s*(\S+)", log))
         missing = [node for node in OP_NODES[state] if node not in point]
         if missing:

@@ -11,7 +11,7 @@ integrators, in radians), so each degree of lag lifts Q by about 1.2%."""
 import re
 import sys
 
-from filterbench import (ROOT, SLOW_STOP, BenchError, Setting, fail, inlined, run, small_signal, static_controls,
+from filterbench import (ROOT, SLOW_STEPS, SLOW_STOP, BenchError, Setting, fail, inlined, run, small_signal, static_controls,
                          with_state, STATE, values)
 
 MID_CODE = 16
@@ -100,7 +100,7 @@ def main(name):
     # At ss_cold the first step of OPTRAN's transient kicks the loop for longer than the 80 us
     # that "late" holds the gates, and VDBA2 kept 50 mV; held to about 170 us it keeps 0.1 mV.
     log = small_signal(setting, "phase", with_state(phase_deck(setting, name), setting.folder / "startup.raw"),
-                       stop=SLOW_STOP)
+                       stop=SLOW_STOP, steps=SLOW_STEPS)
     figures = values(log, ["excess_deg", "unity_khz", "offset_mv"])
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")

@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Whole filter on transistors: calibration with the FSM in d_cosim and the 2 kHz tone at the
-input, then .ac, .noise and the tone at the code that the calibration left, the release of the
-gates with the tone present, a long hold with the tone and .ac after it, and an overload.
+input, .ac and .noise at the code that it left, then the release of the gates with the tone
+still running, a hold of a second with the clock stopped, and from the hold's end the tone,
+f0 from three small tones, and an overload.
 
-The floating gates make a plain operating point unsolvable, so every run after the first
-starts from the state that the calibration left (.ic) one cycle before cal_done, while preset
-still holds every gate, and releases preset through an RC before anything is measured. The tone run takes that state without uic:
-under uic ngspice starts the compact models' charges from zero, and the first step kicks
-every floating gate by tens of millivolts, which the gates then keep."""
+The floating gates make a plain operating point unsolvable for the whole core (its calibration
+blocks powered down hold nodes of their own), so every run starts from the state that the
+calibration left (.ic) one cycle before cal_done, while preset still ties every gate. The .ac
+deck takes its operating point from the end of a fixed-step transient (OPTRAN) in which preset
+falls slowly and the bias block's release of the filter lines has ended. Runs from the hold's
+end take that state without uic: under uic ngspice starts the compact models' charges from
+zero, and the first step kicks every floating gate by tens of millivolts, which the gates then
+keep."""
 
 import re
 import subprocess
@@ -15,8 +19,8 @@ import sys
 
 import numpy as np
 
-from filterbench import (CORE, ROOT, SLOW_STOP, BenchError, Setting, fail, small_signal, with_state, STATE, run,
-                         static_controls, supplies, values)
+from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, BenchError, Setting, fail, run, small_signal,
+                         static_controls, supplies, values, with_state, STATE)
 from measure import MeasureError, acresp, tone, wrdata
 
 PERIOD = 1e-6
@@ -39,12 +43,29 @@ RELEASE_EXPECTED = 786.3e-6
 TONE_PHASE_DEG = (90 - 360 * TONE_HZ * RELEASE_EXPECTED) % 360
 RELEASE_WINDOW = (4e-3, 5e-3)
 
-# The hold lasts ten times the slowest gate's time constant at the hottest corner, taken from
-# the input's high-pass corner fl of the ac bench (see the datasheet's hold section). The
-# solver's current tolerance sits a decade under the smallest leakage on a floating node
-# (about 10 fA at 0 C), and gmin at its default would put picoamperes on every gate.
-HOLD_S = 1.0
-HOLD_OPTIONS = ".option abstol=1e-16 chgtol=1e-20 gmin=1e-18"
+# The hold lasts ten times the slowest gate's time constant: a pseudo-resistor is 33 to 34 GOhm
+# at its reference at tt and ss_cold (8.9 GOhm at ff_hot) and a unit's gate about 1.1 pF, so
+# 37 ms. It runs in two parts. The release and the first 20 ms, where the gates and lines still
+# move fast, run at the deck's own tolerances; the rest runs from that state with the current
+# tolerance at 1e-15 A, where a current error moves a gate by 33 uV across its pseudo-resistor.
+# At 1e-16 A the whole core did not finish the second part in twenty minutes (see
+# doc/failures.md). gmin at its default would put picoamperes on every gate, and at these
+# tolerances Newton needs more than the default ten iterations at some time points: without
+# itl4 the step is cut instead until the run crawls.
+HOLD_S = 0.4
+SETTLE_S = 20e-3
+SETTLE_OPTIONS = ".option gmin=1e-18 itl4=200"
+HOLD_OPTIONS = ".option abstol=1e-15 chgtol=1e-19 gmin=1e-18 itl4=200"
+
+# The tones after the hold last about a millisecond, too short for the gates to move, but gmin at
+# its default (1e-12 S, thirty times a pseudo-resistor's conductance) would still pull on them.
+TONE_OPTIONS = ".option gmin=1e-18"
+
+# f0 after the hold from three tones of 10 mV, 9, 10 and 11 kHz, over 1 ms: whole periods of each
+PROBE_HZ = (9e3, 10e3, 11e3)
+PROBE_V = 10e-3
+PROBE_SETTLE = 200e-6
+PROBE_WINDOW = 1e-3
 
 # The sensor rails the input to 1.2 V for 10 ms from the held state.
 OVERLOAD_AT = 1e-3
@@ -168,10 +189,11 @@ print noise_uvrms
 
 def tone_deck(setting, code):
     stop = TONE_START + TONE_SETTLE + TONE_PERIODS / TONE_HZ
-    return setting.preamble("2 kHz tone at the calibrated code") + supplies(setting, ramp=False) + f"""
+    return setting.preamble("2 kHz tone after the hold") + supplies(setting, ramp=False) + f"""
 vin_src src 0 sin(0.6 75m {TONE_HZ:g} {TONE_START})
 rsrc src vin 10k
-{static_controls(code, "falling")}
+{static_controls(code, "released")}
+{TONE_OPTIONS}
 {CORE}
 {STATE}
 .control
@@ -186,8 +208,49 @@ meas tran isupply avg supply from={TONE_START + TONE_SETTLE} to={stop}
 """
 
 
+def three_tone_deck(setting, code):
+    tones = "".join(f"vt{index} t{index} t{index + 1} sin(0 {PROBE_V:g} {freq:g})\n" for index, freq in enumerate(PROBE_HZ))
+    return setting.preamble("three small tones round f0 after the hold") + supplies(setting, ramp=False) + f"""
+vin_dc t{len(PROBE_HZ)} 0 0.6
+{tones}rsrc t0 vin 10k
+{static_controls(code, "released")}
+{TONE_OPTIONS}
+{CORE}
+{STATE}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1u {PROBE_SETTLE + PROBE_WINDOW:g} 0 0.5u
+wrdata probe.txt v(t0) v(vout)
+.endc
+.end
+"""
+
+
+def probe_f0(path):
+    """f0 after the hold: the output's phase against the source at each probe tone, over a
+    window of whole periods of all three, and the -90 degree crossing between them in log f."""
+    data = wrdata.read(path, "tran")
+    wave = dict(zip(data.names, data.vectors))
+    grid = PROBE_SETTLE + np.arange(4000) * PROBE_WINDOW / 4000
+    phases = []
+    for freq in PROBE_HZ:
+        turn = np.exp(-2j * np.pi * freq * grid)
+        source = np.sum(np.interp(grid, data.scale, wave["v(t0)"]) * turn)
+        output = np.sum(np.interp(grid, data.scale, wave["v(vout)"]) * turn)
+        phases.append(np.degrees(np.angle(output / source)))
+    phases = np.unwrap(np.radians(phases))
+    phases = np.degrees(phases - 2 * np.pi * np.round(phases[0] / (2 * np.pi)))
+    for (f_low, p_low), (f_high, p_high) in zip(zip(PROBE_HZ, phases), zip(PROBE_HZ[1:], phases[1:])):
+        if p_low >= -90 >= p_high:
+            share = (p_low + 90) / (p_low - p_high)
+            return float(np.exp(np.log(f_low) + share * np.log(f_high / f_low)))
+    raise BenchError(f"the phase at {', '.join(f'{f:g}' for f in PROBE_HZ)} Hz is "
+                     f"{', '.join(f'{p:.1f}' for p in phases)} deg and does not cross -90 deg")
+
+
 def release_deck(setting, code, phase_deg):
-    stop = 1e-6 + RELEASE_WINDOW[1]
+    stop = RELEASE_WINDOW[1] + 10e-6
     return setting.preamble("release at cal_done with the tone present") + supplies(setting, ramp=False) + f"""
 {tone_source(phase_deg)}
 {static_controls(code, "edge")}
@@ -203,11 +266,29 @@ wrdata release.txt v(preset) v(src) v(vout) v(vcm)
 """
 
 
-def hold_deck(setting, code):
-    return setting.preamble("hold from the calibration's state, clock stopped") + supplies(setting, ramp=False) + f"""
+def settle_deck(setting, code):
+    return setting.preamble("release from the calibration's state, clock stopped") + supplies(setting, ramp=False) + f"""
 vin_src src 0 0.6
 rsrc src vin 10k
 {static_controls(code, "edge")}
+{SETTLE_OPTIONS}
+{CORE}
+{STATE}
+.control
+set filetype=binary
+tran {SETTLE_S / 1000:g} {SETTLE_S:g} 0 {SETTLE_S / 100:g}
+write settle.raw
+.endc
+.end
+"""
+
+
+def hold_deck(setting, code):
+    hold = HOLD_S - SETTLE_S
+    return setting.preamble("hold, clock stopped") + supplies(setting, ramp=False) + f"""
+vin_src src 0 0.6
+rsrc src vin 10k
+{static_controls(code, "released")}
 {HOLD_OPTIONS}
 {CORE}
 {STATE}
@@ -215,50 +296,9 @@ rsrc src vin 10k
 set wr_singlescale
 set wr_vecnames
 set filetype=binary
-tran 1m {HOLD_S:g} 0 10m
+tran {hold / 1000:g} {hold:g} 0 {hold / 40:g}
 write hold.raw
 wrdata hold.txt v(vout) v(vcm)
-.endc
-.end
-"""
-
-
-def hold_tone_deck(setting, code):
-    stop = TONE_START + TONE_SETTLE + TONE_PERIODS / TONE_HZ
-    return setting.preamble("2 kHz tone after the hold") + supplies(setting, ramp=False) + f"""
-vin_src src 0 sin(0.6 75m {TONE_HZ:g} {TONE_START})
-rsrc src vin 10k
-{static_controls(code, "released")}
-{HOLD_OPTIONS}
-{CORE}
-{STATE}
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1u {stop} 0 0.5u
-wrdata hold_tone.txt v(src) v(vout)
-.endc
-.end
-"""
-
-
-def hold_ac_deck(setting, code):
-    return setting.preamble(".ac after the hold, from its state") + supplies(setting, ramp=False) + f"""
-vin_src src 0 dc 0.6 ac 1
-rsrc src vin 10k
-{static_controls(code, "released")}
-{HOLD_OPTIONS}
-{CORE}
-{STATE}
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let op_offset_mv = (v(vout) - v(vcm))*1e3
-print op_offset_mv
-ac dec 50 1 10meg
-let h = v(vout)/v(src)
-wrdata hold_ac.txt h
 .endc
 .end
 """
@@ -372,10 +412,10 @@ def main():
     held = setting.folder / "calibration.raw"
 
     # The code is final two cycles before cal_done, and preset falls on the edge of cal_done.
-    # The later runs start from a point before that edge, so their own RC lets the gates go.
+    # The later runs start from a point before that edge, so their own preset lets the gates go.
     before = figures.pop("done_s") - PERIOD
     log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held, before),
-                       stop=SLOW_STOP)
+                       SLOW_STEPS, SLOW_STOP)
     response = acresp.load(setting.folder / "ac.txt")
     figures["f0_hz"] = response.f0_hz()
     figures["f3db_hz"] = response.f3db_hz()
@@ -383,19 +423,34 @@ def main():
     figures["q"] = response.q()
     figures |= values(log, ["noise_uvrms"])
 
-    log = run(setting, "tone", with_state(tone_deck(setting, code), held, before))
-    figures |= tone.load(setting.folder / "tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
-    figures["power_uw"] = values(log, ["isupply"])["isupply"] * setting.vdd * 1e6
-
-    # A mismatch sample judges only the calibrated response; the hold rows run nominal devices.
-    if "mismatch" not in setting.header.read_text():
-        figures |= after_release(setting, code, held, before)
+    # A mismatch sample, or a run at another bias current, judges only the calibrated response.
+    if "mismatch" not in setting.header.read_text() and setting.params.get("ibias", "100n") == "100n":
+        figures |= after_calibration(setting, code, held, before)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-def after_release(setting, code, held, before):
+def after_calibration(setting, code, held, before):
+    figures = release_and_hold(setting, code, held, before)
+    kept = setting.folder / "hold.raw"
+
+    log = run(setting, "tone", with_state(tone_deck(setting, code), kept))
+    figures |= tone.load(setting.folder / "tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
+    figures["power_uw"] = values(log, ["isupply"])["isupply"] * setting.vdd * 1e6
+    figures["hold_thd_dbc"] = figures["thd_dbc"]
+
+    run(setting, "probe", with_state(three_tone_deck(setting, code), kept))
+    figures["hold_f0_hz"] = probe_f0(setting.folder / "probe.txt")
+
+    run(setting, "overload", with_state(overload_deck(setting, code), kept))
+    back = OVERLOAD_AT + OVERLOAD_S
+    figures["overload_recovery_mv"] = window_mean(setting.folder / "overload.txt",
+                                                  back + RECOVERY_WINDOW[0], back + RECOVERY_WINDOW[1])
+    return figures
+
+
+def release_and_hold(setting, code, held, before):
     figures = {}
 
     # the release: the tone goes on with its phase, and preset falls at cal_done
@@ -408,30 +463,18 @@ def after_release(setting, code, held, before):
     figures["release_offset_mv"] = window_mean(setting.folder / "release.txt",
                                                edge + RELEASE_WINDOW[0], edge + RELEASE_WINDOW[1])
 
-    # the hold, vin at its DC level and the clock stopped
-    run(setting, "hold", with_state(hold_deck(setting, code), held, before))
+    # the hold, vin at its DC level and the clock stopped: the release and its first 20 ms, then
+    # the rest from there
+    run(setting, "settle", with_state(settle_deck(setting, code), held, before))
+    run(setting, "hold", with_state(hold_deck(setting, code), setting.folder / "settle.raw"))
     data = wrdata.read(setting.folder / "hold.txt", "tran")
     wave = dict(zip(data.names, data.vectors))
     offset = wave["v(vout)"] - wave["v(vcm)"]
+    span = HOLD_S - SETTLE_S
+    if data.scale[-1] < span * (1 - 1e-6):
+        raise BenchError(f"the hold stopped at {data.scale[-1]:g} s, not {span:g} s")
     figures["hold_offset_mv"] = 1e3 * float(offset[-1])
-    figures["hold_last_tenth_mv"] = 1e3 * float(offset[-1] - np.interp(0.9 * HOLD_S, data.scale, offset))
-
-    kept = setting.folder / "hold.raw"
-    run(setting, "hold_tone", with_state(hold_tone_deck(setting, code), kept))
-    result = tone.load(setting.folder / "hold_tone.txt", TONE_HZ, TONE_START + TONE_SETTLE)
-    figures["hold_thd_dbc"] = result["thd_dbc"]
-    figures["hold_tone_gain_db"] = result["tone_gain_db"]
-
-    log = run(setting, "hold_ac", with_state(hold_ac_deck(setting, code), kept, card=".nodeset"))
-    figures["hold_op_offset_mv"] = values(log, ["op_offset_mv"])["op_offset_mv"]
-    response = acresp.load(setting.folder / "hold_ac.txt")
-    figures["hold_f0_hz"] = response.f0_hz()
-    figures["hold_q"] = response.q()
-
-    run(setting, "overload", with_state(overload_deck(setting, code), kept))
-    back = OVERLOAD_AT + OVERLOAD_S
-    figures["overload_recovery_mv"] = window_mean(setting.folder / "overload.txt",
-                                                  back + RECOVERY_WINDOW[0], back + RECOVERY_WINDOW[1])
+    figures["hold_last_tenth_mv"] = 1e3 * float(offset[-1] - np.interp(0.9 * span, data.scale, offset))
     return figures
 
 

@@ -81,16 +81,19 @@ xkhy hy vss cap_cmim w=25.8u l=25.8u $ 1 pF: the follower's 16 nS drives the who
 * much stronger than the other pulls its gate back harder on one swing of a signal than on the
 * other and turns the signal into an offset. Once the pull is below the copy follower's own
 * current (1.1 nA on each line, 37 pA a half, 25 times the hold current), the follower holds the
-* line at the hold level, and the hold loops never notice.
+* line at the hold level, and the hold loops never notice. At ff and 70 C the diodes' reverse
+* leakage and the P pull's leakage exceed that current: there the DC operating point puts vfp
+* 31 mV under vhp and vfn 62 mV over vhn, so the filter's halves pass two to five times the
+* hold current (a larger current lifts the release's offset at ss and 0 C past 30 mV).
 *
 * vfp
 xffp vss hx vfp vfp sg13_lv_pmos w=1u l=2u $ copy of xhfp at half its current density
 xfcp vfp hd vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ 1.1 nA, three copies of the 0.38 nA stack as the vfn follower's sink
-xrdp vfp vfp vcm vcm sg13_lv_pmos w=9u l=10u ng=30 $ diode of 30 halves; with vfp above vcm at ff and 70 C it leaks back well under 1.1 nA
+xrdp vfp vfp vcm vcm sg13_lv_pmos w=9u l=10u ng=30 $ diode of 30 halves
 xrpe vfp presetb rpe vss sg13_lv_nmos w=0.3u l=0.13u $ open while preset is high
-xrpm rpe rgp rpm vss sg13_lv_nmos w=0.3u l=10u $ the pull, a stack of two halves: one lv NMOS of a half's size leaks 0.76 nA at zero Vgs at ff and 70 C, the stack about half that
+xrpm rpe rgp rpm vss sg13_lv_nmos w=0.3u l=10u $ the pull, a stack of two halves: one lv NMOS of a half's size leaks 0.76 nA at zero Vgs at ff and 70 C
 xrpn rpm rgp vss vss sg13_lv_nmos w=0.3u l=10u
-xrpd rpd rpd rpr1 vss sg13_lv_nmos w=0.3u l=10u $ parking diode, a stack of six: a third of the pull
+xrpd rpd rpd rpr1 vss sg13_lv_nmos w=0.3u l=10u $ parking diode, a stack of six, so the pull carries three times its 17 nA
 xrpr1 rpr1 rpd rpr2 vss sg13_lv_nmos w=0.3u l=10u
 xrpr2 rpr2 rpd rpr3 vss sg13_lv_nmos w=0.3u l=10u
 xrpr3 rpr3 rpd rpr4 vss sg13_lv_nmos w=0.3u l=10u
@@ -112,7 +115,7 @@ xffc ffb hy vfn vss sg13_lv_nmos w=0.3u l=10u
 xfna rfa vbn vss vss sg13_lv_nmos w=0.9u l=10u ng=3 $ three stacks of three, 1.1 nA as xhnk and as the vfp follower's source
 xfnb rfb vbn rfa vss sg13_lv_nmos w=0.9u l=10u ng=3
 xfnc vfn vbn rfb vss sg13_lv_nmos w=0.9u l=10u ng=3
-xrdn vfn vfn vcm vss sg13_lv_nmos w=9u l=10u ng=30 $ diode of 30 halves; with vfn under vcm at ff and 70 C it leaks back about 0.7 nA, under 1.1 nA
+xrdn vfn vfn vcm vss sg13_lv_nmos w=9u l=10u ng=30 $ diode of 30 halves
 xrne vfn preset rne vdd sg13_lv_pmos w=0.6u l=0.13u $ open while preset is high
 xrnm rne rgn vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ the pull, three times the parking diode; an lv PMOS of a half's size leaks only about 6 pA at zero Vsg at ff and 70 C
 xrnd rnd rnd vdd vdd sg13_lv_pmos w=0.3u l=10u $ parking diode

@@ -347,3 +347,94 @@ build/merged, and typ, corners, mc and model did not build it (CI passed because
 builds it first). Those targets now depend on `make merged`, and `make typ` on a fresh clone
 of 917dc10 ran to its figures in 4.4 minutes.
 
+
+## Pseudo-resistors off at vdd held nothing over time
+
+The first cut held each gate with a 0.3/0.3 um lv PMOS, gate at vdd, source and well on the
+gate's reference. A DC sweep of its floating side (gmin 1e-18, abstol 1e-18) put 63.8 fA into
+a gate sitting at its reference at tt, 9.6 fA at ss_cold and 437 fA at ff_hot, with a
+resistance there of 5.6e12, 3.3e13 and 5.7e11 Ohm; with the gate 60 mV above the reference it
+still put in 7.3, 1.4 and 41 fA. So the gates' DC levels were set by tunnelling and junction
+currents, not by a resistor, and moved for seconds after preset let go. Each gate now has a
+pseudo-resistor of two halves in series, reference to PMOS half to NMOS half to gate, 0.3/10 um
+each, with their gates on hold lines from the bias block. Each line is the gate voltage at
+which a replica of 250 halves on vcm carries 0.38 nA, so a half saturates near 1.5 pA at
+every corner whichever way the gate swings. A slow sweep of one such pair on the filter lines
+of the bias block (gate node swept from 0.3 to 0.9 V in 10 s, after the release) gives:
+
+| corner | current at the reference | resistance at the reference | current at -200 mV, +200 mV |
+|---|---|---|---|
+| tt | 5.5 fA | 33 GOhm | -1.9 pA, +1.1 pA |
+| ss_cold | 1.9 fA | 34 GOhm | -1.7 pA, +0.9 pA |
+| ff_hot | 16 fA | 8.9 GOhm | -7.4 pA, +10.7 pA |
+
+Leakage times resistance is 0.18, 0.07 and 0.14 mV. The input pair's own gate current (below)
+is the larger leakage on the gates and gives at most about 6 mV at ff_hot. At ff_hot the filter
+lines sit 31 mV and 62 mV off the replica's lines (see the release below), so the halves there
+pass two to five times their design current and the resistance is a quarter of tt's; the ac
+bench's low-frequency corner at 70 C is still under its 20 Hz.
+
+## Input pair's gate current at ff and 70 C
+
+The pair (4/4 um lv NMOS, 15 nA) draws gate current through its gate-drain overlap that grows
+with the drain voltage: about +11 fA at tt with the drain at 0.9 V and +73 fA at 1.0 V, -6 to
++5 fA at ss_cold, and +251 fA, +642 fA and +1.23 pA at ff_hot with the drain at 0.9, 1.0 and
+1.1 V (DC sweeps of one unit's pair, gmin 1e-18). The two gates of a pair see nearly the same
+current, so most of it is common mode; across the pseudo-resistor's 8.9 GOhm at ff_hot it is
+2 to 6 mV of gate level.
+
+## Release stored the input's value
+
+With the old pseudo-resistors, preset tied VDBA1's P gate to vcm until cal_done and the
+release stored the input's value at that edge, which then decayed with the input's high-pass
+time constant of seconds. With the new halves a gate still cannot follow quickly, because each
+half saturates at 1.5 pA: 37 mV on 1.1 pF takes tens of milliseconds. The bias block therefore
+releases the filter's lines slowly: a pull through a diode of halves takes every half far past
+its hold current when preset falls and decays by e about every 0.3 ms. The attempts, each
+measured on one unit as a follower with the 150 mVpp 2 kHz tone at its input and its peak on
+the release edge (mean output offset 4 to 5 ms after the edge, schematic, decks outside CI):
+
+1. Lines jumping to their hold levels: -1.5 mV at tt but -73.5 mV at ss_cold. The vhn loop had
+   not settled by the release (a node name shared by the new preset boost and the loop's own
+   mirror stack cut the mirror's current to 50 pA; found by putting 0 V sources in its
+   branches).
+2. A decaying current through diodes of halves on the hold lines themselves: the lines' loops
+   railed while the pull ran and let go at once when it ended, and the gate stored the signal
+   then (-57 mV at ss_cold). A lone lv NMOS pull at zero Vgs leaks 0.76 nA at ff_hot (DC op of
+   one 0.3/10 um device), which held vhp 90 mV low for good.
+3. A PMOS follower pull on vhp with the diode pull on vhn: one half ended much stronger than
+   the other, and the gate rectified the tone: +56.6, -31.7 and +31.6 mV at tt, ss_cold and
+   ff_hot.
+4. The filter gets its own lines, vfp and vfn, copied from the loops by identical followers,
+   so the replica and the loops never see the release, and both lines are pulled by the same
+   51 nA through diodes of 30 halves, decaying with ramps of 0.38 nA into 3 pF: -8.7, +10.9 and
+   -12.2 mV. With 1 pF ramps (three times faster) it was +32.0, -48.4 and -8.7 mV, and with the
+   copy followers at 3.4 nA (ending the sweep earlier) -63.8 mV at ss_cold. The fourth is built.
+
+The release takes about 3.5 ms, so every deck whose .ac gives a figure runs OPTRAN to 4.5 ms.
+
+## Hold runs that crawled at a current tolerance of 1e-16 A
+
+A hold needs abstol at least ten times under the smallest leakage on a gate, 1e-16 A. At that
+tolerance some runs crawled: one mismatch seed of the unit's hold ran for minutes where the
+others took seconds, and the whole filter's hold did not reach 20 ms in five minutes. Newton
+needed more than ngspice's ten iterations at some time points, and the step was cut each time
+instead. With itl4 = 200 the same seed finishes in 4 s (0.09 mV from a run at reltol 1e-3).
+
+## Operating point of the released filter
+
+Now that every gate has a DC path, a plain operating point of the released filter was tried
+with the calibration's end or a state 5 ms after the release as .nodeset. It works for one
+VDBA with its loads but not for the whole core: at tt Newton failed from either guess with
+gmin at 1e-18, 1e-15 and 1e-12, with up to 1000 iterations, and ngspice fell back on a
+transient from zero. The .ac decks keep OPTRAN from the held state, run now to 4.5 ms, past the
+release; the tone, f0 after the hold and the overload run as transients from the hold's end.
+
+## Drawn-block benches and the bias block
+
+The unit's, the buffers' and the replica's benches first took their hold lines from an
+instance of the bias block. signoff then judged each of their rows on the schematic, because
+the bench used a block with no layout, and every row of those configurations failed. Their
+preset is held, or both ends of each pseudo-resistor sit on one node, or the ramp lasts 32 us,
+so those benches drive the lines from 0.6 V sources; the unit's hold bench takes the bias
+block's devices as lines of its own deck, as the VDBA benches do.
