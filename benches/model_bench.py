@@ -54,7 +54,7 @@ def bias(setting, preset="preset"):
 vdd vdd 0 {{vdd}}
 ibias vdd ibias {{ibias}}
 .param ibias={setting.params.get('ibias', '100n')}
-xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn {preset} vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vfp vfn {preset} vdd 0 bias
 """
 
 
@@ -179,7 +179,7 @@ rrst rsts rst 1k
 vclk clks 0 0
 rclk clks clk 1k
 vrest rest 0 {level(False)}
-xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vfp vfn preset vdd 0 bias
 
 * buffer 1 into the P inputs of VDBA2's units
 vz1 z1 0 {level(True)}
@@ -219,7 +219,7 @@ xa2 0 c2 0 0 cap_array
 vhold cr 0 {level(True)}
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vdd 0 code0 code1 code2 code3 code4 preset rst step en vcm vrefl vdd 0 replica
 xa3 0 0 cr 0 cap_array
 xcmp cr th clk preset en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -278,7 +278,7 @@ vstep step 0 {{vdd}}
 vrst rst 0 0
 {code_sources(setting, MID_CODE)}
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vdd 0 code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 
 .control
 {''.join(steps)}
@@ -338,10 +338,10 @@ vstep steps 0 {edges(0, step)}
 rstep steps step 1k
 vclk clks 0 0
 rclk clks clk 1k
-xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn az vdd 0 bias
+xbias ibias vcm vbn vbnb vbp vfp vfn az vdd 0 bias
 xlad vrefl vrefh t1 th en vdd 0 cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd 0 replica_bias
-xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
+xrep t1 cr vbn vbpr vdd 0 code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd 0 replica
 xcap 0 0 cr 0 cap_array
 xcmp cr th clk az en q vdd 0 strongarm
 xq q qb vdd 0 inv_lv
@@ -444,10 +444,10 @@ def comparator_offset(setting):
 CALIBRATION_CORE = """
 .subckt calibration_core vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4
 + preset az rst step strobe cal_pwr cmp vdd vss
-xbias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd vss bias
+xbias ibias vcm vbn vbnb vbp vfp vfn preset vdd vss bias
 xlad vrefl vrefh t1 th cal_pwr vdd vss cal_ladder
 xrb vbn vbpr code0 code1 code2 code3 code4 vdd vss replica_bias
-xrep t1 cr vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
+xrep t1 cr vbn vbpr vdd vss code0 code1 code2 code3 code4 az rst step cal_pwr vcm vrefl vdd vss replica
 xcmp cr th strobe az cal_pwr cmp vdd vss strongarm
 xcap c1 c2 cr vss cap_array
 * C1, C2 and the output rest at the input's DC level, where the quiet filter holds them

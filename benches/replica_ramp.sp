@@ -38,10 +38,6 @@ cvrl vrefl 0 10p
 vt1src t1s 0 {vrefl + (vth - vrefl)/nladder}
 rt1 t1s t1 11.3k
 
-* Hold lines at vcm. Within the 32 us ramp a half at zero Vgs passes at most some tens of pA
-* (ff and 70 C), under a thousandth of the ramp's charge, so their exact level does not matter.
-vhp vhp 0 0.6
-vhn vhn 0 0.6
 
 * code 16 and calibration controls through 1 kOhm with 20 ns edges
 vc0 cs0 0 0
@@ -63,7 +59,7 @@ rrst rsts rst 1k
 vstep steps 0 pwl(0 0 {tstep} 0 {tstep+20n} {vdd})
 rstep steps step 1k
 
-xdut t1 out vbn vbpr vhp vhn code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
+xdut t1 out vbn vbpr vdd vss code0 code1 code2 code3 code4 az rst step en vcm vrefl vdd vss replica
 cr out 0 {cramp}
 
 .control

@@ -306,7 +306,7 @@ wrdata hold.txt v(vout) v(vcm)
 
 def overload_deck(setting, code):
     back = OVERLOAD_AT + OVERLOAD_S
-    stop = back + RECOVERY_WINDOW[1]
+    stop = back + RECOVERY_WINDOW[1] + 20e-6
     return setting.preamble("input railed to 1.2 V for 10 ms after the hold") + supplies(setting, ramp=False) + f"""
 vin_src src 0 pwl(0 0.6 {OVERLOAD_AT:.6g} 0.6 {OVERLOAD_AT + 10e-6:.6g} 1.2 {back:.6g} 1.2 {back + 10e-6:.6g} 0.6)
 rsrc src vin 10k

@@ -2,7 +2,7 @@
 * Every mirror uses 0.3 um fingers of the same length, exactly as in the
 * tails and folding sources they feed, because the thresholds move with finger width.
 * as=ad=0 lets the kit model compute junction areas and perimeters.
-.subckt bias ibias vcm vbn vbnb vbp vhp vhn vfp vfn preset vdd vss
+.subckt bias ibias vcm vbn vbnb vbp vfp vfn preset vdd vss
 
 * preset entry, as inv_lv
 xpn presetb preset vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -66,8 +66,8 @@ xhnk vhn vbn vss vss sg13_lv_nmos w=0.3u l=10u $ 1.1 nA
 xkhy hy vss cap_cmim w=25.8u l=25.8u $ 1 pF: the follower's 16 nS drives the whole line, so hy must be the dominant pole
 
 * Filter lines and their release. The filter's units and buffers take vfp and vfn, copies of
-* the hold lines made by followers identical to the loops' own, with the same inputs hx and hy;
-* the replica takes vhp and vhn themselves, so calibration never sees the release below.
+* the hold lines vhp and vhn made by followers identical to the loops' own, with the same
+* inputs hx and hy, so the loops never see the release below.
 *
 * Preset ties every gate to its reference, and a gate whose input carries a signal would store
 * the signal's value at the release edge (VDBA1's P gate stores vin). So when preset falls,

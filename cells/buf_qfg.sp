@@ -13,10 +13,10 @@ xcsi gi in cap_cmim w=18.26u l=18.26u $ 0.5 pF
 xcsf gf out cap_cmim w=18.26u l=18.26u
 
 * hold drives, as in the transconductor unit: full on in preset, the hold lines after
-xhpn hp preset vss vss sg13_lv_nmos w=0.3u l=0.13u
+xhpn hp preset presetb vss sg13_lv_nmos w=0.3u l=0.13u $ source on presetb, so its leakage flows into hp and not out of the hold line
 xhpp hp preset vhp vdd sg13_lv_pmos w=0.6u l=0.13u
 xhnn hn presetb vhn vss sg13_lv_nmos w=0.3u l=0.13u
-xhnp hn presetb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xhnp hn presetb preset vdd sg13_lv_pmos w=0.6u l=0.13u $ source on preset, for the same reason
 
 * pseudo-resistors on their own signal node, so the follower is DC coupled; each is a PMOS half
 * from the node and an NMOS half into the gate, as in the transconductor unit

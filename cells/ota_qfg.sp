@@ -1,7 +1,7 @@
 * Quasi-floating-gate transconductor unit, folded cascode
 * as=ad=0 lets the kit model compute junction areas and perimeters.
 * No estimated wiring here, because the drawn unit is simulated from its extracted netlist.
-.subckt ota_qfg inp inn refp refn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss fixed=47
+.subckt ota_qfg inp inn refp refn out vbn vbp vhp vhn code0 code1 code2 code3 code4 preset vcm vdd vss fixed=47 halves=10u
 
 * preset entry
 xpre preset presetb vdd vss inv_lv
@@ -14,10 +14,10 @@ xcbn gn vcm cap_cmim w=18.26u l=18.26u
 
 * Hold drives. While preset is high they turn every pseudo-resistor fully on; once it falls they
 * hand the gates the hold lines of the bias block, which set each half's saturation current.
-xhpn hp preset vss vss sg13_lv_nmos w=0.3u l=0.13u $ hp to vss in preset
+xhpn hp preset presetb vss sg13_lv_nmos w=0.3u l=0.13u $ hp to vss in preset; its source then goes to vdd, so its leakage flows into hp and not out of the hold line
 xhpp hp preset vhp vdd sg13_lv_pmos w=0.6u l=0.13u $ hp to vhp after; well on vdd, so it shares the entry inverter's well
 xhnn hn presetb vhn vss sg13_lv_nmos w=0.3u l=0.13u $ hn to vhn after
-xhnp hn presetb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ hn to vdd in preset
+xhnp hn presetb preset vdd sg13_lv_pmos w=0.6u l=0.13u $ hn to vdd in preset; its source then goes to vss, for the same reason
 
 * Pseudo-resistors: reference - PMOS half - m - NMOS half - floating gate. The PMOS half's well
 * sits on the reference as before. A gate below its reference draws its current through the
@@ -25,11 +25,14 @@ xhnp hn presetb vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ hn to vdd in preset
 * NMOS half, whose source is then m, near the reference, at a fixed Vgs. Either way one half
 * saturates at about 1.5 pA, so an overload moves each gate by at most that current over its
 * capacitance, and near balance the pair is about 2 Ut / 1.5 pA = 35 GOhm (fL 9 Hz with Cs).
-* 0.3 um fingers and 10 um length as in the bias block's replicas, which they copy.
-xrpp mp hp refp refp sg13_lv_pmos w=0.3u l=10u $ PMOS half, gate on vhp
-xrpn gp hn mp vss sg13_lv_nmos w=0.3u l=10u $ NMOS half, gate on vhn; its n+ on the gate is the node's one junction
-xrnp mn hp refn refn sg13_lv_pmos w=0.3u l=10u
-xrnn gn hn mn vss sg13_lv_nmos w=0.3u l=10u
+* 0.3 um fingers and 10 um length as in the bias block's replicas, which they copy. The
+* calibration replica's units hold their halves off after auto-zero and use 1 um halves: a long
+* half that is fully on in auto-zero tunnels about a nanoampere from its gate into the replica's
+* output and spoils the stored offset (ramp at ff_hot 164 mV with 10 um, 233 mV with 1 um).
+xrpp mp hp refp refp sg13_lv_pmos w=0.3u l={halves} $ PMOS half, gate on vhp
+xrpn gp hn mp vss sg13_lv_nmos w=0.3u l={halves} $ NMOS half, gate on vhn; its n+ on the gate is the node's one junction
+xrnp mn hp refn refn sg13_lv_pmos w=0.3u l={halves}
+xrnn gn hn mn vss sg13_lv_nmos w=0.3u l={halves}
 
 * input pair, 15 nA each at mid code: gm/Id 32 /V in weak inversion
 xm1 f1 gp tail vss sg13_lv_nmos w=4u l=4u $ 16 um2 for offset and flicker

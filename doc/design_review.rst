@@ -251,9 +251,9 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        A 500 ms run of the start-up bench at 70 C on the first cut's cells peaked at 30.0 mV
        of output error 124 ms after the release.
      - serious
-     - Open. Taking the pseudo-resistors' off level from near their reference, or thick-oxide
-       pseudo-resistors, are the candidates. No CI bench runs seconds.
-     - signoff/pending (drift)
+     - Fixed: each gate has a pseudo-resistor of a PMOS and an NMOS half on hold lines that
+       set each half's current near 1.5 pA at every corner (rows 51 to 57).
+     - whole: hold_offset at every corner; ota_qfg: unit_hold on ten seeds
    * - 37
      - At code 31 the folding current (28.3 to 30.6 nA, not the 34 nA intended) leaves 8 to
        9 nA per branch, so a branch starves from 24 to 31 mV at the gates and the slew does
@@ -409,4 +409,65 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - Open. The replica's mismatch is the largest part: more area in the replica's pair and
        mirror, or more units in the replica, would shrink it.
      - ``make mc``; whole: f0_mismatch on ten seeds; signoff/pending (mc_sigma)
-
+   * - 51
+     - Review of the first cut's hold (plain decks from the sign-off run's decks and extracted
+       netlists): the drawn unit as a follower at ff_hot let both gates rise 136 mV within a
+       second, at tt 91 mV in 10 s with the output 24 mV from vcm; buffer 2 was 13 mV off at tt
+       and 48 mV at ss_cold after 60 s, buffer 1 3 and 19 mV.
+     - serious
+     - Each gate's DC level is now set by its pseudo-resistor, 33 to 34 GOhm at its reference
+       at tt and ss_cold and 8.9 GOhm at ff_hot (doc/failures.md). The unit after a 0.4 s hold
+       on ten seeds at tt: -4.9 to 4.3 mV of output offset, of which the hold adds under
+       0.4 mV (unit_hold, extracted, run outside CI on this cut).
+     - whole: hold_offset at every corner; ota_qfg: unit_hold
+   * - 52
+     - At ss_cold the old hold decks' answer depended on the solver's step limit (+233, -220,
+       -121 mV), because abstol (1e-14 A) was as large as the leakage on the gates.
+     - serious
+     - The gates now pass pA and the hold runs at 1e-15 A after its first 20 ms (the unit's
+       hold at 1e-16 A), with gmin at 1e-18 S and itl4 at 200. The whole core at 1e-16 A did
+       not finish in twenty minutes; the run by hand that compares the two is in
+       doc/failures.md.
+     - whole: hold_offset, hold_last_tenth_mv printed
+   * - 53
+     - The old pseudo-resistor, off at vdd, put 64 fA (tt), 435 fA (ff_hot) and 9.6 fA (ss_cold)
+       into a gate at its reference and kept pushing at ff_hot until the gate was 130 mV up.
+     - serious
+     - Replaced; DC sweeps of the old and the new one at each corner are in doc/failures.md.
+     - ac: low_corner at 70 C; whole: hold_offset
+   * - 54
+     - The input's high-pass corner was 0.0034 Hz at tt and 27 C (a 46 s time constant) and
+       0.21 Hz at 70 C.
+     - moderate
+     - Now 10.2 Hz at tt and 27 C and 12.9 Hz at tt and 70 C (ac bench, schematic, run outside
+       CI on this cut), under the 20 Hz of the low_corner row.
+     - ac: low_corner
+   * - 55
+     - Preset ties VDBA1's P gate to vcm until cal_done, so the release stores the input's
+       value; with the 150 mVpp tone running, 74% of release phases left more than 30 mV, for up
+       to 46 s at 27 C.
+     - serious
+     - The bias block releases the filter's hold lines slowly (doc/failures.md, four attempts):
+       every gate's high-pass corner sweeps from several kHz down through the band in about
+       3.5 ms, and the gate keeps its input's mean.
+     - whole: release_offset (calibration with the tone at its peak on the release edge)
+   * - 56
+     - An input railed from 0.6 to 1.2 V for 10 ms was estimated to leave about 100 mV at 70 C,
+       decaying over 0.75 s.
+     - serious
+     - Each half saturates near 1.5 pA, so 10 ms moves a 1.1 pF gate by about 14 mV, and the
+       gate comes back at the pseudo-resistor's own time constant.
+     - whole: overload_recovery
+   * - 57
+     - The benches that take a figure from .ac or a tone ran in the first milliseconds after
+       preset let go, and the release now lasts about 3.5 ms.
+     - moderate
+     - OPTRAN runs to 4.5 ms in every .ac deck; the tone, f0 after the hold and the overload run
+       from the hold's end.
+     - whole: f0, hold_f0, thd, hold_thd; vdba1, vdba2: phase
+   * - 58
+     - make typ stopped on a fresh clone, because it needed build/merged.
+     - moderate
+     - typ, corners, mc and model depend on make merged (commit 917dc10; make typ then ran in
+       4.4 minutes on a fresh clone).
+     - make typ on a fresh clone

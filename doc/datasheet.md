@@ -27,10 +27,16 @@ from the filter with those blocks extracted unless a table says otherwise.
 The filter is the two-integrator loop of the VDBA biquad. VDBA1 integrates vin - vout onto
 C1 (5 pF); its buffered output drives VDBA2, which has two units in parallel (gm2 = 2 gm1 for
 Q = 0.707), integrates onto C2 and drives vout. Each unit's gates see their signal and vcm
-through two equal 0.5 pF MIM capacitors, so the pair takes about half of the input. An off
-PMOS, whose well sits on the gate's own reference, holds each gate's DC level: vcm for the
-filter input, the gate's own signal node everywhere else, so the loop is DC coupled through
-its feedback and AC coupled at its input.
+through two equal 0.5 pF MIM capacitors, so the pair takes about half of the input. A
+pseudo-resistor holds each gate's DC level against its reference: vcm for the filter input,
+the gate's own signal node everywhere else, so the loop is DC coupled through its feedback and
+AC coupled at its input. Each pseudo-resistor is a PMOS half (well on the reference) and an
+NMOS half in series, 0.3/10 um each, whose gates sit on the bias block's filter lines vfp and
+vfn. The lines are made by replicas of 250 halves on vcm, so each half saturates near 1.5 pA at
+every corner. Near balance the pair is 33 to 34 GOhm at tt and ss_cold and 8.9 GOhm at ff_hot
+(slow DC sweeps outside CI, doc/failures.md), which puts the input's high-pass corner near
+10 Hz, and a gate that an overload drives far from its reference moves by at most that current
+over its capacitance.
 
 The units and buffers lag a few degrees per integrator at 10 kHz, and each degree of lag lifts
 Q by about 1.2%. A 160 kOhm rppd resistor in series with each integrating capacitor
@@ -44,7 +50,11 @@ together, so gm and the buffers' bandwidth move together.
 
 While rst_n is low and for 512 cycles after it rises, and from every cal_en until cal_done,
 the FSM holds preset: every floating gate is tied to its reference and the loop runs at full
-DC gain. All gates are released on one clock edge.
+DC gain. All gates are released on one clock edge, but slowly: when preset falls, the bias
+block pulls both filter lines past their hold levels and lets them back over about 3.5 ms, so
+every gate's high-pass corner sweeps from several kHz down through the band and the gate keeps
+its input's mean rather than the value it had on the edge. The replica's pseudo-resistors are
+held off after auto-zero instead, because one of its gates is referred to the ramping output.
 
 A cal_en edge that comes while the preset timer runs is held, and its calibration starts when
 the timer ends. After a supply ramp at ss_cold the folding line is still 16 to 60 mV above its
@@ -81,16 +91,16 @@ cal_done rises 226 cycles after the cal_en edge at the pin.
 
 | block | file | contents | ports |
 |---|---|---|---|
-| transconductor unit | cells/ota_qfg.sp | QFG NMOS pair, tail DAC, PMOS folding sources and cascodes, cascoded NMOS mirror, two Cs/Cb dividers, two pseudo-resistors | inp inn refp refn out vbn vbp code[4:0] preset vcm vdd vss |
-| buffer | cells/buf_qfg.sp | QFG follower of the same topology, gates coupled through Cs alone | in out vbnb vbp code[4:0] preset vdd vss |
+| transconductor unit | cells/ota_qfg.sp | QFG NMOS pair, tail DAC, PMOS folding sources and cascodes, cascoded NMOS mirror, two Cs/Cb dividers, two pseudo-resistors of a PMOS and an NMOS half with their hold drives | inp inn refp refn out vbn vbp vhp vhn code[4:0] preset vcm vdd vss |
+| buffer | cells/buf_qfg.sp | QFG follower of the same topology, gates coupled through Cs alone | in out vbnb vbp vhp vhn code[4:0] preset vdd vss |
 | buffer 1, buffer 2 (drawn) | cells/buf_qfg_x1.sp, cells/buf_qfg_x3.sp | the buffer at scale 1 and 3 | as the buffer |
 | tail DAC | cells/tail_dac.sp | fixed segment and 1 to 16 LSB segments, drain switches | vb code[4:0] tail vdd vss |
-| VDBA1, VDBA2 (drawn) | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp code[4:0] preset vcm vdd vss |
-| replica | cells/replica.sp | two units, step, reset and power switches | t1 out vbn vbp code[4:0] az rst step en vcm vrefl vdd vss |
+| VDBA1, VDBA2 (drawn) | cells/vdba1.sp, cells/vdba2.sp | one or two units and a buffer | p n z w vbn vbnb vbp vhp vhn code[4:0] preset vcm vdd vss |
+| replica | cells/replica.sp | two units, step, reset and power switches | t1 out vbn vbp vhp vhn code[4:0] az rst step en vcm vrefl vdd vss |
 | replica unit (drawn) | cells/replica_unit.sp | the unit with one finger less in its fixed tail segment | as the unit |
 | phase-lead resistor | cells/lead_res.sp | 160 kOhm rppd | z c vss |
 | capacitor array | cells/cap_array.sp | C1, C2 (8 units), CR (1 unit), dummies | c1 c2 cr vss |
-| bias | cells/bias.sp | tail line with a follower-lifted reference and its compensation capacitor, folding line, buffer tail line | ibias vbn vbnb vbp vdd vss |
+| bias | cells/bias.sp | tail line with a follower-lifted reference and its compensation capacitor, folding line, buffer tail line, hold-line replica loops, filter lines vfp and vfn with their release | ibias vcm vbn vbnb vbp vfp vfn preset vdd vss |
 | replica folding line | cells/replica_bias.sp | the vbp diode again, fed by a copy of the tail DAC at twice the replica unit's tail, so the replica's folding current follows the code | vbn vbpr code[4:0] vdd vss |
 | ladder | cells/cal_ladder.sp | rppd string, enable switch | vrefl vrefh t1 th en vdd vss |
 | comparator | cells/strongarm.sp | auto-zeroed preamplifier, StrongARM latch, SR latch | inp inn clk az en q vdd vss |
