@@ -334,16 +334,32 @@ def draw_entry(sheet, rows_of):
     # Hold drives, shaped like the inverters. The hp one sits left of the preset inverter and
     # takes preset by poly under its own output strip. Its pmos source is vhp, the hn one's
     # nmos source is vhn, and both pins face down so the level above can drop straight to a bus.
+    # The other two sources are off the rails, on presetb and preset, with only their bodies
+    # left on vss and vdd.
     x = HOLD_X["hp"]
-    hp_x = inverter(sheet, x, to_vdd=False)
+    hp_x = inverter(sheet, x, to_vdd=False, to_vss=False)
     sheet.box(POLY, x + 0.05, P_Y + 1.05, INVERTER_X["preset"] + 0.35, P_Y + 1.35)
     sheet.via(x + 0.15, P_Y + 0.3, 1, 2)
     sheet.vline(2, x + 0.15, P_Y + 0.3, P_Y)
     sheet.label(2, "vhp", x + 0.15, P_Y + 0.3)
 
+    # nmos source to presetb, clear of the hp column's via stack
+    sheet.box(METAL[1], x + 0.07, N_Y - 0.1, x + 0.23, N_Y + 0.3)
+    sheet.via(x + 0.15, N_Y - 0.1, 1, 2)
+    sheet.via(presetb_x, N_Y - 0.1, 1, 2)
+    sheet.hline(2, x + 0.15, presetb_x, N_Y - 0.1)
+
     x = HOLD_X["hn"]
-    hn_x = inverter(sheet, x, to_vss=False)
+    hn_x = inverter(sheet, x, to_vdd=False, to_vss=False)
     sheet.box(METAL[1], presetb_x - 0.08, P_Y + 1.05, x + 0.35, P_Y + 1.35)
+
+    # pmos source to preset at the preset inverter's gate contact
+    preset_x = INVERTER_X["preset"] + 0.2
+    sheet.via(x + 0.15, P_Y + 0.3, 1, 2)
+    sheet.hline(2, preset_x, x + 0.15, P_Y + 0.3)
+    sheet.vline(2, preset_x, P_Y + 0.3, P_Y + 1.2)
+    sheet.via(preset_x, P_Y + 1.2, 1, 2)
+
     sheet.box(METAL[1], x + 0.07, N_Y - 0.3, x + 0.23, N_Y + 0.3)
     sheet.via(x + 0.15, N_Y - 0.15, 1, 2)
     sheet.vline(2, x + 0.15, N_Y - 0.15, N_Y - 0.45)
