@@ -415,11 +415,22 @@ The release takes about 3.5 ms, so every deck whose .ac gives a figure runs OPTR
 
 ## Hold runs that crawled at a current tolerance of 1e-16 A
 
-A hold needs abstol at least ten times under the smallest leakage on a gate, 1e-16 A. At that
-tolerance some runs crawled: one mismatch seed of the unit's hold ran for minutes where the
-others took seconds, and the whole filter's hold did not reach 20 ms in five minutes. Newton
-needed more than ngspice's ten iterations at some time points, and the step was cut each time
-instead. With itl4 = 200 the same seed finishes in 4 s (0.09 mV from a run at reltol 1e-3).
+A hold needs a current tolerance at least ten times under the smallest leakage on a gate,
+1e-16 A. At that tolerance some runs crawled: one mismatch seed of the unit's hold ran for
+minutes where the others took seconds. Newton needed more than ngspice's ten iterations at some
+time points, and the step was cut each time instead; with itl4 = 200 the same seed finishes in
+4 s. The unit's hold bench runs at 1e-16 A, and by hand at 1e-17 A (chgtol 1e-21) its offset
+after the hold moved from -0.02465 to -0.02461 mV (tt, schematic).
+
+The whole core at 1e-16 A did not finish: a one-second hold from a state 20 ms after the
+release was stopped after 15 minutes, with gmin at 1e-18 and at 1e-15 S alike. The same second
+took 3.4 minutes at 1e-15 A and 5 s at the default 1e-14 A, and the output's offset from vcm
+read -0.059 and -0.041 mV at 0.38 s and -0.045 mV at 1 s in both (tt, schematic, hand runs of
+the whole bench's hold deck). A pseudo-resistor holds each gate at 33 GOhm, so a current error of
+1e-15 A moves a gate by 33 uV. The whole bench's hold therefore runs its release and first 20 ms
+at the deck's own tolerances and the rest at 1e-15 A; the hand run at 1e-16 A that the
+tolerance rule asks for did not finish, and its comparison stands in the 1e-14 against 1e-15 A
+one above.
 
 ## Operating point of the released filter
 
@@ -438,3 +449,36 @@ the bench used a block with no layout, and every row of those configurations fai
 preset is held, or both ends of each pseudo-resistor sit on one node, or the ramp lasts 32 us,
 so those benches drive the lines from 0.6 V sources; the unit's hold bench takes the bias
 block's devices as lines of its own deck, as the VDBA benches do.
+
+## Hold drives leaked the filter lines away at ff and 70 C
+
+In the whole filter at ff_hot, 4.5 ms after the release, vfp sat 91 mV under vhp and vfn 119 mV
+over vhn, and the low-frequency corner was 202 Hz (small-signal deck of the whole bench,
+schematic, lines printed at its operating point). The off drive of each unit and buffer, a
+0.3/0.13 um lv NMOS from hp to vss and a PMOS from vdd to hn, leaks a few hundred pA at ff_hot,
+and a dozen of them outran the copy followers' 1.1 nA. Their sources now sit on presetb and on
+preset, which go to vdd and vss after the release, so each leaks into its own hp or hn and the
+follower, whose strong direction that is, takes it up. The same deck then read vfp and vfn
+within 33 and 63 mV of the replica's lines, as one unit alone does.
+
+## Replica's auto-zero spoiled by its own pseudo-resistors
+
+With 10 um halves the drawn replica's ramp at ff_hot fell from 230 to 164 mV (replica bench,
+extracted and schematic alike), and the whole bench's calibration ended at code 31 there. During
+auto-zero both halves of each gate are fully on, with 0.6 to 0.7 V across their gate oxide, and
+their tunnelling current (about a nanoampere at ff_hot for 3 um2 of gate) flows through the
+PMOS half into the replica's output, which is the N gate's reference. The output then sat
+1.3 mV above vcm in auto-zero, the N gate stored that, and the first trial started with 1.4 mV
+against a 5.7 mV step. The replica's halves are now 1 um long, and after auto-zero they are
+held off (PMOS halves' gates at vdd, NMOS halves' at vss), so the replica does not copy the
+filter's lines. The replica bench then gives 259, 277 and 233 mV at tt, ss_cold and ff_hot
+(schematic); the whole bench's figures are in the datasheet.
+
+## A fixed hold line seen from a moving reference
+
+The halves' gates sit on fixed lines, but a gate whose reference is a signal node sees that
+signal across its PMOS half's gate and source: as the replica's output ramped 300 mV above vcm,
+the half on its N gate turned on by e^(0.3/n Ut), about 4000 times, and the first whole-filter
+calibration at tt ended at code 7 (f0 7.8 kHz). In the filter the references move by the
+signal, 75 mV at most, so a half's current there swings by a factor of 0.1 to 8 around its hold
+level, which moves the high-pass corner within the low tens of hertz and leaves the band alone.
