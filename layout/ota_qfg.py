@@ -1,5 +1,6 @@
 # Transconductor unit of cells/ota_qfg.sp with its tail DAC and entry inverters, drawn twice as two
-# top cells: ota_qfg at the filter's fixed=47 and replica_unit at the replica's fixed=46
+# top cells: ota_qfg at the filter's fixed=47 with 10 um pseudo-resistor halves and replica_unit at
+# the replica's fixed=46 with 1 um halves
 # KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota_qfg.py [-rd out=PATH]
 import os
 
@@ -189,9 +190,10 @@ MIM_SIZE = 18.26
 MIM_X = [2.45, 22.51, 42.57, 62.63]
 
 
-def draw_unit(layout, cell_name, fixed):
-    """The unit as a new top cell of layout, with a fixed tail segment of fixed fingers, and
-    the points of the labels that a cell above connects to."""
+def draw_unit(layout, cell_name, fixed, halves):
+    """The unit as a new top cell of layout, with a fixed tail segment of fixed fingers and
+    pseudo-resistor halves halves um long, and the points of the labels that a cell above
+    connects to."""
     top = layout.create_cell(cell_name)
     pins = {}
     sheet = Sheet(layout, top)
@@ -322,15 +324,17 @@ def draw_unit(layout, cell_name, fixed):
     # hold drives either side of the preset inverter
     # The hp drive sits left, its gate joined to the preset input in poly and its pmos source on
     # vhp. The hn drive takes presetb like a code bit's drive, with its nmos source on vhn.
+    # Neither touches a rail: the hp drive's nmos source is on presetb and the hn drive's pmos
+    # source on preset.
     preset_x = INVERTER_X["preset"]
-    hp_drive = inverter(sheet, preset_x - 1.6, N_Y, P_Y, pmos_rail=False)
+    hp_drive = inverter(sheet, preset_x - 1.6, N_Y, P_Y, pmos_rail=False, nmos_rail=False)
     box(POLY, preset_x - 1.2, P_Y + 1.05, preset_x + 0.1, P_Y + 1.35)
     via(preset_x - 1.45, P_Y + 0.3, 1, 2)
     vline(2, preset_x - 1.45, P_Y + 0.3, P_Y + 0.3)
     label(2, "vhp", preset_x - 1.45, P_Y + 0.3)
     pins["vhp"] = (preset_x - 1.45, P_Y + 0.3)
 
-    hn_drive = inverter(sheet, preset_x + 1.6, N_Y, P_Y, nmos_rail=False)
+    hn_drive = inverter(sheet, preset_x + 1.6, N_Y, P_Y, pmos_rail=False, nmos_rail=False)
     box(METAL[1], preset_x + 0.58, P_Y + 1.05, preset_x + 1.95, P_Y + 1.35)
     box(METAL[1], preset_x + 1.35, N_Y, preset_x + 1.83, N_Y + 0.3)
     via(preset_x + 1.5, N_Y + 0.15, 1, 2)
@@ -345,6 +349,27 @@ def draw_unit(layout, cell_name, fixed):
     via(hp_drive, N_Y + 0.5, 1, 3)
     hline(3, hp_drive, hp_x, N_Y + 0.5)
     via(hn_drive, N_Y + 0.5, 1, 3)
+
+    # preset and presetb to the drives' sources on Metal3
+    # The cells above drop vhp, preset and vhn from their labels on Metal2, so these two cross
+    # on Metal3, through stacks whose Metal2 pads are narrow and drawn long for their area.
+    def stack(x, y, rise):
+        via(x, y, 1, 2)
+        via(x, y, 2, 3)
+        box(METAL[2], x - 0.15, y - 0.15 + min(rise, 0), x + 0.15, y + 0.15 + max(rise, 0))
+
+    presetb_x, preset_drop = preset_x + 0.66, preset_x + 1.0
+    box(METAL[1], preset_x - 2.05, N_Y, preset_x - 1.37, N_Y + 0.3)
+    via(preset_x - 1.9, N_Y - 0.05, 1, 3)
+    hline(3, preset_x - 1.9, presetb_x, N_Y - 0.05)
+    stack(presetb_x, N_Y - 0.05, 0.2)
+
+    box(METAL[1], preset_x + 1.67, P_Y - 0.5, preset_x + 1.83, P_Y)
+    box(METAL[1], preset_x + 0.85, P_Y - 0.5, preset_x + 1.83, P_Y - 0.2)
+    stack(preset_drop, P_Y - 0.35, 0.2)
+    vline(3, preset_drop, P_Y - 0.35, P_Y + 1.2)
+    stack(preset_x + 0.2, P_Y + 1.2, -0.2)
+    hline(3, preset_x + 0.2, preset_drop, P_Y + 1.2)
 
     # rails of the entry row
     ptap(SPINE_LEFT[0] - 0.05, N_Y + 1.0, SPINE_RIGHT[1] + 0.05, N_Y + 1.3, (0, DAC_RIGHT))
@@ -510,9 +535,9 @@ def draw_unit(layout, cell_name, fixed):
     for name, tie_x, gate_line in (("refp", 17.55, 21.6), ("refn", 65.39, 61.73)):
         outward = -1 if name == "refp" else 1
         tie = (tie_x, tie_x + 0.4)
-        x = tie[0] - 0.55 - 10.68 if outward < 0 else tie[1] + 0.55
-        upper = mos("pmos", x, 102.5, 10, 0.3)
-        lower = mos("nmos", x, 101.0, 10, 0.3)
+        x = tie[0] - 0.55 - (halves + 0.68) if outward < 0 else tie[1] + 0.55
+        upper = mos("pmos", x, 102.5, halves, 0.3)
+        lower = mos("nmos", x, 101.0, halves, 0.3)
         inner, outer = (1, 0) if outward < 0 else (0, 1)
 
         # well and reference
@@ -536,8 +561,12 @@ def draw_unit(layout, cell_name, fixed):
         via(tap_x, 100.6, 1, 3)
 
         # gate contacts, hp above the PMOS half and hn between the halves
+        # A 1 um gate has room for the two only 0.5 um apart, with the hn one clear of the outer pad.
         middle = upper.gate_middle(0)
-        hp_contact, hn_contact = middle, middle + 3.0 * outward
+        if halves > 2:
+            hp_contact, hn_contact = middle, middle + 3.0 * outward
+        else:
+            hp_contact, hn_contact = middle - 0.26 * outward, middle + 0.24 * outward
         box(POLY, hp_contact - 0.15, 102.8, hp_contact + 0.15, 103.5)
         poly_contact(hp_contact, 103.35)
         via(hp_contact, 103.35, 1, 4)
@@ -582,7 +611,7 @@ if __name__ == "__main__":
     except NameError:
         out_path = "build/ota_qfg.gds"
     layout = new_layout()
-    draw_unit(layout, "ota_qfg", 47)
-    draw_unit(layout, "replica_unit", 46)
+    draw_unit(layout, "ota_qfg", 47, 10)
+    draw_unit(layout, "replica_unit", 46, 1)
     os.makedirs(os.path.dirname(out_path) or ".", exist_ok=True)
     layout.write(out_path)

@@ -25,7 +25,7 @@ def mirrored(x):
 SIDES = (lambda x: x, mirrored)
 
 layout = new_layout()
-unit, pins = draw_unit(layout, "replica_unit", 46)
+unit, pins = draw_unit(layout, "replica_unit", 46, 1)
 unit_right = unit.dbbox().right
 top = layout.create_cell("replica")
 sheet = Sheet(layout, top)

@@ -32,7 +32,7 @@ def labels(cell):
     return points
 
 
-unit, pins = draw_unit(layout, "ota_qfg", 47)
+unit, pins = draw_unit(layout, "ota_qfg", 47, 10)
 buffer = layout.cell("buf_qfg_x1")
 pins.update({name: point for name, point in labels(unit).items() if name not in pins})
 buffer_pins = {name: (x + BUFFER_X, y) for name, (x, y) in labels(buffer).items()}

@@ -29,7 +29,7 @@ def mirrored(x):
 SIDES = (lambda x: x, mirrored)
 
 layout = buf_qfg.layout
-unit, pins = draw_unit(layout, "ota_qfg", 47)
+unit, pins = draw_unit(layout, "ota_qfg", 47, 10)
 buffer = layout.cell("buf_qfg_x3")
 top = layout.create_cell("vdba2")
 sheet = Sheet(layout, top)
