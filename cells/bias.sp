@@ -80,15 +80,16 @@ xkhy hy vss cap_cmim w=25.8u l=25.8u $ 1 pF: the follower's 16 nS drives the who
 * its last value. Both sides carry the same current, because a pseudo-resistor with one half
 * much stronger than the other pulls its gate back harder on one swing of a signal than on the
 * other and turns the signal into an offset. Once the pull is below the copy follower's own
-* current (1.1 nA on each line, 37 pA a half, 25 times the hold current), the follower holds the
+* current (2.3 nA on each line, 75 pA a half, 50 times the hold current), the follower holds the
 * line at the hold level, and the hold loops never notice. At ff and 70 C the diodes' reverse
-* leakage and the P pull's leakage exceed that current: there the DC operating point puts vfp
-* 31 mV under vhp and vfn 62 mV over vhn, so the filter's halves pass two to five times the
-* hold current (a larger current lifts the release's offset at ss and 0 C past 30 mV).
+* leakage and the P pull's leakage still move the lines: the DC operating point puts vfp 12 mV
+* under vhp and vfn 42 mV over vhn, so the filter's halves there pass up to three times the
+* hold current. With 1.1 nA followers that was 31 and 62 mV, and with 3.4 nA the release at ss
+* and 0 C stored 64 mV.
 *
 * vfp
-xffp vss hx vfp vfp sg13_lv_pmos w=1u l=2u $ copy of xhfp at half its current density
-xfcp vfp hd vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ 1.1 nA, three copies of the 0.38 nA stack as the vfn follower's sink
+xffp vss hx vfp vfp sg13_lv_pmos w=2u l=2u $ copy of xhfp
+xfcp vfp hd vdd vdd sg13_lv_pmos w=1.8u l=10u ng=6 $ 2.3 nA, as xhcp
 xrdp vfp vfp vcm vcm sg13_lv_pmos w=9u l=10u ng=30 $ diode of 30 halves
 xrpe vfp presetb rpe vss sg13_lv_nmos w=0.3u l=0.13u $ open while preset is high
 xrpm rpe rgp rpm vss sg13_lv_nmos w=0.3u l=10u $ the pull, a stack of two halves: one lv NMOS of a half's size leaks 0.76 nA at zero Vgs at ff and 70 C
@@ -109,12 +110,12 @@ xrpk rgp vbn rpb vss sg13_lv_nmos w=0.3u l=10u
 xkrp rgp vss cap_cmim w=44.7u l=44.7u $ 3 pF
 *
 * vfn
-xffa vdd hy ffa vss sg13_lv_nmos w=0.3u l=10u $ copy of the stack xhfa to xhfc
-xffb ffa hy ffb vss sg13_lv_nmos w=0.3u l=10u
-xffc ffb hy vfn vss sg13_lv_nmos w=0.3u l=10u
-xfna rfa vbn vss vss sg13_lv_nmos w=0.9u l=10u ng=3 $ three stacks of three, 1.1 nA as xhnk and as the vfp follower's source
-xfnb rfb vbn rfa vss sg13_lv_nmos w=0.9u l=10u ng=3
-xfnc vfn vbn rfb vss sg13_lv_nmos w=0.9u l=10u ng=3
+xffa vdd hy ffa vss sg13_lv_nmos w=0.6u l=10u ng=2 $ two copies of the stack xhfa to xhfc
+xffb ffa hy ffb vss sg13_lv_nmos w=0.6u l=10u ng=2
+xffc ffb hy vfn vss sg13_lv_nmos w=0.6u l=10u ng=2
+xfna rfa vbn vss vss sg13_lv_nmos w=1.8u l=10u ng=6 $ six stacks of three, 2.3 nA, twice xhnk
+xfnb rfb vbn rfa vss sg13_lv_nmos w=1.8u l=10u ng=6
+xfnc vfn vbn rfb vss sg13_lv_nmos w=1.8u l=10u ng=6
 xrdn vfn vfn vcm vss sg13_lv_nmos w=9u l=10u ng=30 $ diode of 30 halves
 xrne vfn preset rne vdd sg13_lv_pmos w=0.6u l=0.13u $ open while preset is high
 xrnm rne rgn vdd vdd sg13_lv_pmos w=0.9u l=10u ng=3 $ the pull, three times the parking diode; an lv PMOS of a half's size leaks only about 6 pA at zero Vsg at ff and 70 C
