@@ -247,12 +247,13 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 
 
 # OPTRAN's stop for decks whose preset falls "slow": the gates are let go at about 170 us, and
-# the bias block's release of the filter lines then takes about 3.5 ms (its ramps of 0.38 nA
-# into 3 pF), during which every gate's high-pass corner sweeps down from several kHz. By 4.5 ms
-# the lines sit at their hold levels at every corner (unit follower with the tone, tt, ss_cold
-# and ff_hot). Over that span a fixed step of 2 us is tried first.
-SLOW_STOP = "4.5m"
-SLOW_STEPS = ("2u", "1u", "0.5u", "0.25u", "0.1u")
+# the bias block's release of the filter lines then ends within about 2 ms (each line within
+# 5 mV of its hold level 1.6 to 1.9 ms after the edge, unit follower with the tone, tt, ss_cold
+# and ff_hot), during which every gate's high-pass corner sweeps down from several kHz. A fixed
+# step of 2 us failed there at tt and ss_cold (timestep too small), and 1 us, 0.5 us and 2 us
+# at ss_cold, so 1 us is tried first and 0.25 us after it.
+SLOW_STOP = "2.5m"
+SLOW_STEPS = ("1u", "0.25u")
 
 
 def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u"), stop="250u"):

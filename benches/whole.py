@@ -43,19 +43,15 @@ RELEASE_EXPECTED = 786.3e-6
 TONE_PHASE_DEG = (90 - 360 * TONE_HZ * RELEASE_EXPECTED) % 360
 RELEASE_WINDOW = (4e-3, 5e-3)
 
-# The hold lasts ten times the slowest gate's time constant: a pseudo-resistor is 33 to 34 GOhm
-# at its reference at tt and ss_cold (8.9 GOhm at ff_hot) and a unit's gate about 1.1 pF, so
-# 37 ms. It runs in two parts. The release and the first 20 ms, where the gates and lines still
-# move fast, run at the deck's own tolerances; the rest runs from that state with the current
-# tolerance at 1e-15 A, where a current error moves a gate by 33 uV across its pseudo-resistor.
-# At 1e-16 A the whole core did not finish the second part in twenty minutes (see
-# doc/failures.md). gmin at its default would put picoamperes on every gate, and at these
-# tolerances Newton needs more than the default ten iterations at some time points: without
-# itl4 the step is cut instead until the run crawls.
+# The hold lasts ten times the slowest gate's time constant: a pseudo-resistor is 34 GOhm at its
+# reference at tt and ss_cold (15 GOhm at ff_hot) and a unit's gate about 1.1 pF, so 37 ms. It
+# runs at the deck's own current tolerance, 1e-14 A, which across a pseudo-resistor moves a gate
+# by at most 0.34 mV; the hold's figure moved 0.02 mV when the tolerance was made ten times
+# tighter by hand, and the whole core at 1e-16 A did not finish (see doc/failures.md). gmin at
+# its default would put picoamperes on every gate, and Newton needs more than the default ten
+# iterations at some time points: without itl4 the step is cut instead until the run crawls.
 HOLD_S = 0.4
-SETTLE_S = 20e-3
-SETTLE_OPTIONS = ".option gmin=1e-18 itl4=200"
-HOLD_OPTIONS = ".option abstol=1e-15 chgtol=1e-19 gmin=1e-18 itl4=200"
+HOLD_OPTIONS = ".option gmin=1e-18 itl4=200"
 
 # The tones after the hold last about a millisecond, too short for the gates to move, but gmin at
 # its default (1e-12 S, thirty times a pseudo-resistor's conductance) would still pull on them.
@@ -266,29 +262,11 @@ wrdata release.txt v(preset) v(src) v(vout) v(vcm)
 """
 
 
-def settle_deck(setting, code):
-    return setting.preamble("release from the calibration's state, clock stopped") + supplies(setting, ramp=False) + f"""
+def hold_deck(setting, code):
+    return setting.preamble("hold from the calibration's state, clock stopped") + supplies(setting, ramp=False) + f"""
 vin_src src 0 0.6
 rsrc src vin 10k
 {static_controls(code, "edge")}
-{SETTLE_OPTIONS}
-{CORE}
-{STATE}
-.control
-set filetype=binary
-tran {SETTLE_S / 1000:g} {SETTLE_S:g} 0 {SETTLE_S / 100:g}
-write settle.raw
-.endc
-.end
-"""
-
-
-def hold_deck(setting, code):
-    hold = HOLD_S - SETTLE_S
-    return setting.preamble("hold, clock stopped") + supplies(setting, ramp=False) + f"""
-vin_src src 0 0.6
-rsrc src vin 10k
-{static_controls(code, "released")}
 {HOLD_OPTIONS}
 {CORE}
 {STATE}
@@ -296,7 +274,7 @@ rsrc src vin 10k
 set wr_singlescale
 set wr_vecnames
 set filetype=binary
-tran {hold / 1000:g} {hold:g} 0 {hold / 40:g}
+tran {HOLD_S / 1000:g} {HOLD_S:g} 0 {HOLD_S / 40:g}
 write hold.raw
 wrdata hold.txt v(vout) v(vcm)
 .endc
@@ -463,18 +441,15 @@ def release_and_hold(setting, code, held, before):
     figures["release_offset_mv"] = window_mean(setting.folder / "release.txt",
                                                edge + RELEASE_WINDOW[0], edge + RELEASE_WINDOW[1])
 
-    # the hold, vin at its DC level and the clock stopped: the release and its first 20 ms, then
-    # the rest from there
-    run(setting, "settle", with_state(settle_deck(setting, code), held, before))
-    run(setting, "hold", with_state(hold_deck(setting, code), setting.folder / "settle.raw"))
+    # the hold, vin at its DC level and the clock stopped
+    run(setting, "hold", with_state(hold_deck(setting, code), held, before))
     data = wrdata.read(setting.folder / "hold.txt", "tran")
     wave = dict(zip(data.names, data.vectors))
     offset = wave["v(vout)"] - wave["v(vcm)"]
-    span = HOLD_S - SETTLE_S
-    if data.scale[-1] < span * (1 - 1e-6):
-        raise BenchError(f"the hold stopped at {data.scale[-1]:g} s, not {span:g} s")
+    if data.scale[-1] < HOLD_S * (1 - 1e-6):
+        raise BenchError(f"the hold stopped at {data.scale[-1]:g} s, not {HOLD_S:g} s")
     figures["hold_offset_mv"] = 1e3 * float(offset[-1])
-    figures["hold_last_tenth_mv"] = 1e3 * float(offset[-1] - np.interp(0.9 * span, data.scale, offset))
+    figures["hold_last_tenth_mv"] = 1e3 * float(offset[-1] - np.interp(0.9 * HOLD_S, data.scale, offset))
     return figures
 
 

@@ -424,10 +424,10 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - At ss_cold the old hold decks' answer depended on the solver's step limit (+233, -220,
        -121 mV), because abstol (1e-14 A) was as large as the leakage on the gates.
      - serious
-     - The gates now pass pA and the hold runs at 1e-15 A after its first 20 ms (the unit's
-       hold at 1e-16 A), with gmin at 1e-18 S and itl4 at 200. The whole core at 1e-16 A did
-       not finish in twenty minutes; the run by hand that compares the two is in
-       doc/failures.md.
+     - The gates now pass pA through 15 to 34 GOhm, so the solver's current error moves them
+       by at most 0.34 mV at 1e-14 A. The unit's hold runs at 1e-16 A (1e-17 A by hand moved it
+       by 0.04 uV); the whole filter's hold runs at 1e-14 A, because at 1e-16 A it did not
+       finish, and 1e-14 against 1e-15 A moved its figure by 0.02 mV (doc/failures.md).
      - whole: hold_offset, hold_last_tenth_mv printed
    * - 53
      - The old pseudo-resistor, off at vdd, put 64 fA (tt), 435 fA (ff_hot) and 9.6 fA (ss_cold)

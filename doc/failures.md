@@ -426,11 +426,12 @@ The whole core at 1e-16 A did not finish: a one-second hold from a state 20 ms a
 release was stopped after 15 minutes, with gmin at 1e-18 and at 1e-15 S alike. The same second
 took 3.4 minutes at 1e-15 A and 5 s at the default 1e-14 A, and the output's offset from vcm
 read -0.059 and -0.041 mV at 0.38 s and -0.045 mV at 1 s in both (tt, schematic, hand runs of
-the whole bench's hold deck). A pseudo-resistor holds each gate at 33 GOhm, so a current error of
-1e-15 A moves a gate by 33 uV. The whole bench's hold therefore runs its release and first 20 ms
-at the deck's own tolerances and the rest at 1e-15 A; the hand run at 1e-16 A that the
-tolerance rule asks for did not finish, and its comparison stands in the 1e-14 against 1e-15 A
-one above.
+the whole bench's hold deck). At ff_hot even 1e-15 A crawled (a 0.38 s hold unfinished after
+ten minutes, also at reltol 1e-3) where 1e-14 A took 3 s. A pseudo-resistor holds each gate at
+15 to 34 GOhm, so a current error of 1e-14 A moves a gate by at most 0.34 mV, a hundredth of
+the hold rows' 30 mV. The whole bench's hold therefore runs at 1e-14 A, which is not the
+1e-16 A that a hold of gates on femtoampere leakage would need; the unit's hold bench, which is
+short, keeps 1e-16 A.
 
 ## Operating point of the released filter
 
