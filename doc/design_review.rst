@@ -415,8 +415,8 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        second, at tt 91 mV in 10 s with the output 24 mV from vcm; buffer 2 was 13 mV off at tt
        and 48 mV at ss_cold after 60 s, buffer 1 3 and 19 mV.
      - serious
-     - Each gate's DC level is now set by its pseudo-resistor, 33 to 34 GOhm at its reference
-       at tt and ss_cold and 8.9 GOhm at ff_hot (doc/failures.md). The unit after a 0.4 s hold
+     - Each gate's DC level is now set by its pseudo-resistor, 34 GOhm at its reference
+       at tt and ss_cold and 15 GOhm at ff_hot (doc/failures.md). The unit after a 0.4 s hold
        on ten seeds at tt: -4.9 to 4.3 mV of output offset, of which the hold adds under
        0.4 mV (unit_hold, extracted, run outside CI on this cut).
      - whole: hold_offset at every corner; ota_qfg: unit_hold
@@ -449,7 +449,7 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - serious
      - The bias block releases the filter's hold lines slowly (doc/failures.md, four attempts):
        every gate's high-pass corner sweeps from several kHz down through the band in about
-       3.5 ms, and the gate keeps its input's mean.
+       2 ms, and the gate keeps its input's mean.
      - whole: release_offset (calibration with the tone at its peak on the release edge)
    * - 56
      - An input railed from 0.6 to 1.2 V for 10 ms was estimated to leave about 100 mV at 70 C,
@@ -460,9 +460,9 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - whole: overload_recovery
    * - 57
      - The benches that take a figure from .ac or a tone ran in the first milliseconds after
-       preset let go, and the release now lasts about 3.5 ms.
+       preset let go, and the release now lasts about 2 ms.
      - moderate
-     - OPTRAN runs to 4.5 ms in every .ac deck; the tone, f0 after the hold and the overload run
+     - OPTRAN runs to 2.5 ms in every .ac deck; the tone, f0 after the hold and the overload run
        from the hold's end.
      - whole: f0, hold_f0, thd, hold_thd; vdba1, vdba2: phase
    * - 58

@@ -110,9 +110,15 @@ for name, bus_y in BUS_Y.items():
     label(3, name, pins[name][0], bus_y)
 
 # hold lines, on their own buses below the code buses
+# The buffer's hn drive takes preset on Metal2 right under its vhn pin, so that pin drops on Metal4.
 HOLD_Y = {"vhp": -13.8, "vhn": -14.4}
 for name, bus_y in HOLD_Y.items():
     for x, y in (pins[name], buffer_pins[name]):
+        if name == "vhn" and (x, y) == buffer_pins[name]:
+            via(x, y, 2, 4)
+            vline(4, x, y, bus_y)
+            via(x, bus_y, 3, 4)
+            continue
         vline(2, x, y, bus_y)
         via(x, bus_y, 2, 3)
     hline(3, pins[name][0], buffer_pins[name][0], bus_y)

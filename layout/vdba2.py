@@ -131,10 +131,16 @@ hline(3, VDD_DROP, in_buffer(VDD_DROP), VDD_Y, 0.4)
 label(3, "vdd", MIDDLE, VDD_Y)
 
 # hold lines, on their own buses below the supply bus
+# The buffer's hn drive takes preset on Metal2 right under its vhn pin, so that pin drops on Metal4.
 HOLD_Y = {"vhp": -13.8, "vhn": -14.4}
 for name, bus_y in HOLD_Y.items():
     x, y = pins[name]
     for drop_x, drop_y in ((x, y), (mirrored(x), y), buffer_pins[name]):
+        if name == "vhn" and (drop_x, drop_y) == tuple(buffer_pins[name]):
+            via(drop_x, drop_y, 2, 4)
+            vline(4, drop_x, drop_y, bus_y)
+            via(drop_x, bus_y, 3, 4)
+            continue
         vline(2, drop_x, drop_y, bus_y)
         via(drop_x, bus_y, 2, 3)
     hline(3, x, buffer_pins[name][0], bus_y)

@@ -4,8 +4,9 @@ mellow-quad is a second-order gm-C low-pass filter IP for the always-on sensor c
 low-power microcontroller on IHP SG13G2. It sits between a sensor pin and the ADC, runs from
 1.2 V on about 1.9 uW (1.92 uW at tt, sign-off run of 0b6a909, extracted), and tunes its own corner to 10 kHz from the chip's 1 MHz clock
 whenever the controller asks. The transconductors are quasi-floating-gate VDBAs: each input
-pair sees its signal through two equal MIM capacitors, so it takes half the input, and an off
-PMOS holds each gate's DC level.
+pair sees its signal through two equal MIM capacitors, so it takes half the input, and a
+pseudo-resistor of two weakly-on halves, biased from replicas in the bias block, holds each
+gate's DC level.
 
 ```
  vin --10k--> P1 [gm1] Z1 --C1            VDBA1: one unit and buffer 1
@@ -54,10 +55,11 @@ datasheet (doc/datasheet.md) has the schematic and model columns beside these.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
 signoff/pending lists what is still open, with the reason for each, and `make test` prints
-it: the floating-gate drift over seconds, the replica's ramp at the two hot crossings with a
-1.08 V supply, which CI does not run, the thirty-seed sigma of 1.71% against the 1.67%
-aimed at, and f0 after calibration at the crossings that `make corners` does not run yet.
-Those four rows are the project's own, so signoff does not judge them.
+it: the input's low-frequency corner at ff and 70 C, 23.8 Hz against 20 Hz, which signoff
+judges and leaves open; and, as the project's own rows that signoff does not judge, the
+replica's ramp at the two hot crossings with a 1.08 V supply, which CI does not run, the
+thirty-seed sigma of 1.71% against the 1.67% aimed at, and f0 after calibration at the
+crossings that `make corners` does not run yet.
 
 ## Use
 

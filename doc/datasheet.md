@@ -33,7 +33,7 @@ the gate's own signal node everywhere else, so the loop is DC coupled through it
 AC coupled at its input. Each pseudo-resistor is a PMOS half (well on the reference) and an
 NMOS half in series, 0.3/10 um each, whose gates sit on the bias block's filter lines vfp and
 vfn. The lines are made by replicas of 250 halves on vcm, so each half saturates near 1.5 pA at
-every corner. Near balance the pair is 33 to 34 GOhm at tt and ss_cold and 8.9 GOhm at ff_hot
+every corner. Near balance the pair is 34 GOhm at tt and ss_cold and 15 GOhm at ff_hot
 (slow DC sweeps outside CI, doc/failures.md), which puts the input's high-pass corner near
 10 Hz, and a gate that an overload drives far from its reference moves by at most that current
 over its capacitance.
@@ -51,7 +51,7 @@ together, so gm and the buffers' bandwidth move together.
 While rst_n is low and for 512 cycles after it rises, and from every cal_en until cal_done,
 the FSM holds preset: every floating gate is tied to its reference and the loop runs at full
 DC gain. All gates are released on one clock edge, but slowly: when preset falls, the bias
-block pulls both filter lines past their hold levels and lets them back over about 3.5 ms, so
+block pulls both filter lines past their hold levels and lets them back over about 2 ms, so
 every gate's high-pass corner sweeps from several kHz down through the band and the gate keeps
 its input's mean rather than the value it had on the edge. The replica's pseudo-resistors are
 held off after auto-zero instead, because one of its gates is referred to the ramping output.
@@ -313,8 +313,16 @@ sign-off run of commit 0b6a909.
 
 ## Known limits of this cut
 
-- The floating gates drift over seconds after preset is released (design review row 36), and
-  no bench runs that long in CI.
+- The whole filter's hold runs at a current tolerance of 1e-14 A, not the 1e-16 A that a hold of
+  gates on femtoampere leakage calls for: at 1e-16 A the whole core's run did not finish. A
+  pseudo-resistor of 15 to 34 GOhm turns that tolerance into at most 0.34 mV at a gate, and a
+  ten times tighter tolerance moved the hold's figure by 0.02 mV (doc/failures.md). The unit's
+  own hold bench runs at 1e-16 A.
+- At ff and 70 C the diodes of the release and their pull leak enough to move the filter lines
+  12 and 42 mV off the hold loops' lines, so the pseudo-resistors there are 15 GOhm instead of
+  about 30, and the input's high-pass corner at 70 C is highest at that corner.
+- Once preset falls, the filter's high-pass corner sweeps down for about 2 ms; a signal's mean
+  is kept, but the response in those 2 ms is not the datasheet's.
 - At ibias 80 nA the search ends at code 30, one code below the top of the range, so a
   reference current much more than 20% low leaves the trim at code 31 (the model's records
   of commit 0b6a909 put code 31 at 75 nA and below at every corner).

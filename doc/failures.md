@@ -364,15 +364,19 @@ of the bias block (gate node swept from 0.3 to 0.9 V in 10 s, after the release)
 
 | corner | current at the reference | resistance at the reference | current at -200 mV, +200 mV |
 |---|---|---|---|
-| tt | 5.5 fA | 33 GOhm | -1.9 pA, +1.1 pA |
-| ss_cold | 1.9 fA | 34 GOhm | -1.7 pA, +0.9 pA |
-| ff_hot | 16 fA | 8.9 GOhm | -7.4 pA, +10.7 pA |
+| tt | 5.5 fA | 34 GOhm | -1.75 pA, +1.08 pA |
+| ss_cold | 1.9 fA | 34 GOhm | -1.62 pA, +0.94 pA |
+| ff_hot | 11 fA | 15 GOhm | -4.74 pA, +6.13 pA |
 
-Leakage times resistance is 0.18, 0.07 and 0.14 mV. The input pair's own gate current (below)
-is the larger leakage on the gates and gives at most about 6 mV at ff_hot. At ff_hot the filter
-lines sit 31 mV and 62 mV off the replica's lines (see the release below), so the halves there
-pass two to five times their design current and the resistance is a quarter of tt's; the ac
-bench's low-frequency corner at 70 C is still under its 20 Hz.
+The pseudo-resistor's own leakage times its resistance is 0.19, 0.07 and 0.17 mV. The larger
+leakage on a unit's gate is the input pair's own gate current (below): at tt and ss_cold it
+leaves under 0.4 mV, but at ff_hot, with about 1 pA at the pair's drain voltage there, it is
+about 15 mV, over the 10 mV aimed at. Both gates of a pair carry nearly the same current, so
+most of it is common mode. Meeting 10 mV at ff_hot would need the pseudo-resistor under
+10 GOhm there, where the input's high-pass corner at 70 C (low_corner row, under 20 Hz) needs
+it over about 17 GOhm, so that aim stays unmet at ff_hot. At ff_hot the filter lines sit 12 and
+42 mV off the replica's lines (see the release below), so the halves there pass up to three
+times their design current and the resistance is under half of tt's.
 
 ## Input pair's gate current at ff and 70 C
 
@@ -380,8 +384,8 @@ The pair (4/4 um lv NMOS, 15 nA) draws gate current through its gate-drain overl
 with the drain voltage: about +11 fA at tt with the drain at 0.9 V and +73 fA at 1.0 V, -6 to
 +5 fA at ss_cold, and +251 fA, +642 fA and +1.23 pA at ff_hot with the drain at 0.9, 1.0 and
 1.1 V (DC sweeps of one unit's pair, gmin 1e-18). The two gates of a pair see nearly the same
-current, so most of it is common mode; across the pseudo-resistor's 8.9 GOhm at ff_hot it is
-2 to 6 mV of gate level.
+current, so most of it is common mode; across the pseudo-resistor's 15 GOhm at ff_hot it is
+4 to 18 mV of gate level.
 
 ## Release stored the input's value
 
@@ -407,11 +411,13 @@ the release edge (mean output offset 4 to 5 ms after the edge, schematic, decks 
    ff_hot.
 4. The filter gets its own lines, vfp and vfn, copied from the loops by identical followers,
    so the replica and the loops never see the release, and both lines are pulled by the same
-   51 nA through diodes of 30 halves, decaying with ramps of 0.38 nA into 3 pF: -8.7, +10.9 and
-   -12.2 mV. With 1 pF ramps (three times faster) it was +32.0, -48.4 and -8.7 mV, and with the
-   copy followers at 3.4 nA (ending the sweep earlier) -63.8 mV at ss_cold. The fourth is built.
+   51 nA through diodes of 30 halves, decaying with ramps of 0.38 nA into 3 pF. With the copy
+   followers at 1.1 nA: -8.7, +10.9 and -12.2 mV; with 1 pF ramps (three times faster) +32.0,
+   -48.4 and -8.7 mV; with the followers at 3.4 nA (ending the sweep earlier) -63.8 mV at
+   ss_cold. Built, with the followers at the hold loops' own 2.3 nA: +12.3, +3.5 and +3.8 mV.
 
-The release takes about 3.5 ms, so every deck whose .ac gives a figure runs OPTRAN to 4.5 ms.
+Each line is within 5 mV of its hold level 1.6 to 1.9 ms after the edge, so every deck whose
+.ac gives a figure runs OPTRAN to 2.5 ms, past the release.
 
 ## Hold runs that crawled at a current tolerance of 1e-16 A
 
@@ -439,7 +445,7 @@ Now that every gate has a DC path, a plain operating point of the released filte
 with the calibration's end or a state 5 ms after the release as .nodeset. It works for one
 VDBA with its loads but not for the whole core: at tt Newton failed from either guess with
 gmin at 1e-18, 1e-15 and 1e-12, with up to 1000 iterations, and ngspice fell back on a
-transient from zero. The .ac decks keep OPTRAN from the held state, run now to 4.5 ms, past the
+transient from zero. The .ac decks keep OPTRAN from the held state, run now to 2.5 ms, past the
 release; the tone, f0 after the hold and the overload run as transients from the hold's end.
 
 ## Drawn-block benches and the bias block
@@ -453,7 +459,7 @@ block's devices as lines of its own deck, as the VDBA benches do.
 
 ## Hold drives leaked the filter lines away at ff and 70 C
 
-In the whole filter at ff_hot, 4.5 ms after the release, vfp sat 91 mV under vhp and vfn 119 mV
+In the whole filter at ff_hot, 4.3 ms after the release, vfp sat 91 mV under vhp and vfn 119 mV
 over vhn, and the low-frequency corner was 202 Hz (small-signal deck of the whole bench,
 schematic, lines printed at its operating point). The off drive of each unit and buffer, a
 0.3/0.13 um lv NMOS from hp to vss and a PMOS from vdd to hn, leaks a few hundred pA at ff_hot,
