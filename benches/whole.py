@@ -106,7 +106,7 @@ def tone_source(phase_deg):
     return f"vin_src src 0 sin(0.6 75m {TONE_HZ:g} 0 0 {phase_deg:.6f})\nrsrc src vin 10k\n"
 
 
-def calibration_deck(setting, digital=(0.0, SINE_FROM), sine=((SINE_FROM, CAL_END),)):
+def calibration_deck(setting, digital=(0.0, SINE_FROM), sine=((SINE_FROM, CAL_END),), step="1u"):
     return setting.preamble("calibration with the FSM in d_cosim") + supplies(setting) + f"""
 {tone_source(TONE_PHASE_DEG)}
 
@@ -150,7 +150,7 @@ xdone doned doneb vdd 0 inv_lv
 set wr_singlescale
 set wr_vecnames
 set filetype=binary
-tran 1u {CAL_END} uic
+tran {step} {CAL_END} uic
 write calibration.raw
 wrdata calibration.txt v(ena) v(doned) v(src) v(azd) v(c0) v(c1) v(c2) v(c3) v(c4) v(xcore.cr){tail_probe(setting)}
 .endc
@@ -381,10 +381,24 @@ def calibration_figures(setting):
     return figures
 
 
+def calibrate(setting):
+    """The calibration run. Icarus can still report a time reversal when the solver rejects a
+    step that the FSM has taken (ss_cold, schematic, once in four runs); the same deck with
+    another print step, and so other time points, is then run once more."""
+    try:
+        run(setting, "calibration", calibration_deck(setting))
+    except BenchError as error:
+        log = (setting.folder / "calibration.log").read_text(errors="replace")
+        if "time reversal" not in log:
+            raise
+        print(f"note: the calibration stopped on a time reversal in Icarus ({error}); run again with a 0.9 us print step")
+        run(setting, "calibration", calibration_deck(setting, step="0.9u"))
+
+
 def main():
     setting = Setting()
     compile_fsm(setting)
-    run(setting, "calibration", calibration_deck(setting))
+    calibrate(setting)
     figures = calibration_figures(setting)
     code = int(figures["code"])
     held = setting.folder / "calibration.raw"

@@ -417,8 +417,8 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - serious
      - Each gate's DC level is now set by its pseudo-resistor, 34 GOhm at its reference
        at tt and ss_cold and 15 GOhm at ff_hot (doc/failures.md). The unit after a 0.4 s hold
-       on ten seeds at tt: -4.9 to 4.3 mV of output offset, of which the hold adds under
-       0.4 mV (unit_hold, extracted, run outside CI on this cut).
+       on ten seeds at tt: -4.96 to +4.29 mV of output offset
+       (unit_hold, extracted, signoff run of signoff/ota_qfg.toml on commit 5670b8f).
      - whole: hold_offset at every corner; ota_qfg: unit_hold
    * - 52
      - At ss_cold the old hold decks' answer depended on the solver's step limit (+233, -220,

@@ -125,11 +125,12 @@ for name, bus_y in HOLD_Y.items():
     label(3, name, pins[name][0], bus_y)
 
 # ---------------------------------------------------------------- supplies
-# vdd joins the two cells' Metal2 entry lines on Metal3, above the buses
+# vdd joins the two cells' Metal2 entry lines on Metal3, above the buses; 0.2 um wide, because
+# the unit's preset stack sits just above it
 vdd_left, vdd_right = pins["vdd"], buffer_pins["vdd"]
 via(*vdd_left, 2, 3)
 via(*vdd_right, 2, 3)
-hline(3, vdd_left[0], vdd_right[0], vdd_left[1], 0.4)
+hline(3, vdd_left[0], vdd_right[0], vdd_left[1])
 label(3, "vdd", vdd_left[0], vdd_left[1])
 
 # vss: a tie across the channel joins the entry rails
