@@ -1,9 +1,9 @@
 * replica ramp on CR after auto-zero, first trial at code 16
 
-* The step is the ladder's t1 tap: 0.254 V from vrefl to th over N = 21.72, so 11.7 mV.
+* The step is the ladder's t1 tap: 0.266 V from vrefl to th over N = 22.8, so 11.7 mV.
 * Edges follow the FSM at 1 MHz: power-up 8 us, auto-zero to 32 us, reset of CR to 36 us,
 * then the step, and the strobe 32 us after it.
-.param vrefl=0.45 vth=0.7037 nladder=21.72 cramp=0.625p
+.param vrefl=0.45 vth=0.7164 nladder=22.8 cramp=0.625p
 .param taz=32u tstep=36u tstrobe=68u
 .csparam tmeasure={tstrobe}
 

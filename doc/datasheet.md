@@ -82,9 +82,11 @@ which the calibration cannot remove, down by the square root of two. The replica
 sources hang on a line of their own, fed by a copy of the tail DAC under the same code, so
 each mirror branch carries half a tail at every code: the mismatch currents of the fold and
 the mirror then scale with gm, and the offset that auto-zero stores at code 16 holds for
-every trial. The ratio of the ladder, N = (th - vrefl)/(t1 - vrefl) = 21.72, was set from the
-calibrated f0 at the three corners and the ten mismatch seeds with the drawn blocks extracted;
-only resistor ratios, a capacitor ratio and the clock reach the trim.
+every trial. The ratio of the ladder, N = (th - vrefl)/(t1 - vrefl) = 22.8, was set from the
+calibrated f0 at tt and ff_hot and the ten mismatch seeds with the drawn blocks extracted (a CI
+run of commit 2962cf0 at N = 21.72 read 9577 and 9705 Hz, and the seeds about 1% lower, after
+the pseudo-resistors and the replica's halves changed); only resistor ratios, a capacitor
+ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
 ## Blocks
