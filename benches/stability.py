@@ -27,6 +27,7 @@ class Break:
     net: str = ""
     model: str = ""
     length: str = ""
+    width: str = ""
 
 
 @dataclass
@@ -47,8 +48,9 @@ class Loop:
 # is the real one, so every load stays in place.
 # The bias loop is cut at the gates of the diode stack, because the capacitor across the
 # follower gives the loop a second path from ibias to vbn.
-# A drawn VDBA or buffer is cut at the gates on its buffer's feedback node, a drawn replica at the two
-# N-gate pseudo-resistors, whose source and well sit on the output.
+# A drawn VDBA or buffer is cut at the gates on its buffer's feedback node, a drawn replica at the
+# PMOS halves of its two N-gate pseudo-resistors (0.3/1 um), whose source and well sit on the
+# output; the output cascodes touch the output too but are 1 um wide.
 BUFFER = Break("buf_qfg", ("xm2",), ("g",), "forward")
 BUFFER_X1 = Break("buf_qfg_x1", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
 BUFFER_X3 = Break("buf_qfg_x3", (), ("g",), "forward", net="xb_gf", model="sg13_lv_nmos")
@@ -56,7 +58,7 @@ VDBA1 = Break("vdba1", (), ("g",), "forward", net="xb_xb_gf", model="sg13_lv_nmo
 VDBA2 = Break("vdba2", (), ("g",), "forward", net="xb_xb_gf", model="sg13_lv_nmos")
 FOLLOWER = Break("bias", ("xda", "xdb", "xdc"), ("g",), "forward")
 REPLICA = Break("replica", ("xu1", "xu2"), ("refn",), "forward")
-REPLICA_DRAWN = Break("replica", (), ("s", "b"), "forward", net="out", model="sg13_lv_pmos", length="0.3u")
+REPLICA_DRAWN = Break("replica", (), ("s", "b"), "forward", net="out", model="sg13_lv_pmos", length="1u", width="3e-07")
 PREAMPLIFIER = Break("strongarm", ("xmas",), ("g",), "forward")
 
 LOOPS = [
@@ -113,7 +115,9 @@ def selected(cut, head, words, nodes, model):
         nodes[0], nodes[2] = nodes[2], nodes[0]
     if nodes[MOS_TERMINALS.index(cut.terminals[0])] != cut.net:
         return False
-    return not cut.length or f"l={cut.length}" in [word.lower() for word in words]
+    lowered = [word.lower() for word in words]
+    return ((not cut.length or f"l={cut.length}" in lowered)
+            and (not cut.width or f"w={cut.width}" in lowered))
 
 
 def break_cell(lines, cut, ports):

@@ -175,6 +175,30 @@ Auto-zero stores the replica's offset at code 16 only. The replica's folding sou
 copy of the tail DAC under the same code, so every mismatch current in the replica scales with
 its gm and that offset holds at every trial (design review row 42, doc/failures.md).
 
+### Hold, release and overload
+
+The filter is always on, so the whole bench also judges it after its first milliseconds. From
+the calibration's state it lets preset go with the 150 mVpp 2 kHz tone at its peak on the
+release edge and takes the mean output offset 4 to 5 ms later. From the same state it holds the
+filter for 0.4 s with the clock stopped and vin at its DC level, ten times the slowest gate's
+time constant (34 GOhm on 1.1 pF), and from the hold's end it runs the tone, three 10 mV tones at
+9, 10 and 11 kHz whose -90 degree point gives f0, and an overload that rails vin to 1.2 V for
+10 ms, whose mean offset 20 to 25 ms after the input returns is the recovery figure.
+
+| row (limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| release with the tone present, mean vout - vcm (30 mV) | 13.10 mV | -3.94 mV | 4.89 mV |
+| after the 0.4 s hold, vout - vcm (30 mV) | -0.04 mV | -0.05 mV | -0.24 mV |
+| THD after the hold (-40 dBc) | -63.3 dBc | -61.6 dBc | -47.1 dBc |
+| f0 after the hold, three tones (9.5 to 10.5 kHz) | 9.94 kHz | 10.01 kHz | 10.04 kHz |
+| overload recovery, mean vout - vcm (30 mV) | -6.96 mV | -6.90 mV | -28.27 mV |
+
+These are from the CI run of commit d9b9f81, drawn blocks extracted. The unit alone as a
+follower, held as long, leaves -4.96 to +4.29 mV over ten seeds at tt (signoff run of
+signoff/ota_qfg.toml on commit 5670b8f). At ff_hot the halves pass more than their design
+current (see Known limits): the second harmonic of the tone grows, and the overload moves
+the input gate further, so its recovery figure sits close to its limit there.
+
 ### Start-up
 
 The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us and runs the
