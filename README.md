@@ -22,41 +22,44 @@ gate's DC level.
 
 ## Results
 
-Figures of the sign-off run of commit 0b6a909 (`signoff run` of each configuration in that commit's working tree), at tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, passives wcs)
-and ff_hot (1.32 V, 70 C, passives bcs). VDBA1 and VDBA2 (their units and buffers placed and
-wired), the replica and the capacitor array come from their extracted layouts and every
-other block from its schematic. That run ended `SIGNOFF PASS` for the whole filter and for
-each of the six drawn-block configurations (the unit, the buffers, VDBA1, VDBA2, the replica
-and the array). The thirty-seed row comes from `make mc` on commit 0b6a909.
+Figures of the CI run of commit d9b9f81 (phase margins: commit 4294127), at tt (1.2 V, 27 C),
+ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). VDBA1 and VDBA2
+(their units and buffers placed and wired), the replica and the capacitor array come from their
+extracted layouts and every other block from its schematic. Each drawn-block configuration (the
+unit, the buffers, VDBA1, VDBA2, the replica and the array) ended `SIGNOFF PASS`. The whole
+filter's run misses the noise and the low-frequency corner at ff_hot, both in signoff/pending,
+and it ended `SIGNOFF FAIL` on two items of the bench and fault set (see Use).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.05 kHz (code 18) | 9.92 kHz (code 18) | 9.91 kHz (code 17) |
-| -3 dB point | | 10.12 kHz | 9.73 kHz | 10.22 kHz |
-| Q (project row) | 0.672 to 0.742 | 0.712 | 0.693 | 0.729 |
-| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 10.06 kHz (code 30), 9.95 kHz (code 9) | | |
-| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.67 to 10.20 kHz (codes 17 and 18) | | |
-| f0 over thirty mismatch seeds (`make mc`) | sigma at most 1.67% | sigma 1.71% about 9966 Hz, 9.67 to 10.35 kHz: missed, in signoff/pending | | |
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.03 kHz (code 18) | 10.12 kHz (code 19) | 10.10 kHz (code 18) |
+| Q (project row) | 0.672 to 0.742 | 0.713 | 0.693 | 0.730 |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 9.88 kHz (code 29, Q 0.727), 10.21 kHz (code 10, Q 0.704) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.70 to 10.11 kHz (codes 17 and 18) | | |
 | cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
-| supply power, calibration off | at most 3.6 uW | 1.92 uW | 1.68 uW | 2.28 uW |
-| THD, 150 mVpp at 2 kHz | at most -40 dBc | -61.9 dBc | -60.2 dBc | -63.1 dBc |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 119.7 uVrms | 107.2 uVrms | 139.7 uVrms |
-| gain at 100 kHz | at most -30 dB | -38.9 dB | -38.5 dB | -39.7 dB |
-| buffer gain Vw/Vz | at least 0.95 | 0.9996 to 1.0014 over the corners | | |
-| low-frequency corner at 70 C | at most 20 Hz | | | 0.26 Hz |
-| phase margin, worst loop | at least 60 deg | 77.7 deg | 79.2 deg | 75.4 deg |
-| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.25 mV | 0.27 mV | 0.42 mV |
-| model's calibrated f0 against the transistors' | at most 2% | 0.44% | 1.80% | 1.93% |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | | |
-| FSM through OpenROAD: setup and hold slack, violations | at least 0 ns, 0 | 698.72 ns, 0.0905 ns, 0 | | |
+| supply power, calibration off | at most 3.6 uW | 1.93 uW | 1.69 uW | 2.30 uW |
+| THD, 150 mVpp at 2 kHz, after a 0.4 s hold | at most -40 dBc | -63.3 dBc | -61.6 dBc | -47.1 dBc |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 125.7 uVrms | 111.0 uVrms | 156.7 uVrms: missed, in signoff/pending |
+| gain at 100 kHz | at most -30 dB | -39.0 dB | -38.2 dB | -39.4 dB |
+| buffer gain Vw/Vz | at least 0.95 | 0.9998 to 1.0016 over the corners | | |
+| low-frequency corner at 70 C | at most 20 Hz | 10.3 Hz | 7.4 Hz | 23.6 Hz: missed, in signoff/pending |
+| release with the tone present, mean vout - vcm 4 to 5 ms after cal_done (project row) | at most 30 mV | 13.1 mV | -3.9 mV | 4.9 mV |
+| vout - vcm after a 0.4 s hold (project row) | at most 30 mV | -0.04 mV | -0.05 mV | -0.24 mV |
+| f0 after the hold, three tones (project row) | 9.5 to 10.5 kHz | 9.94 kHz | 10.01 kHz | 10.04 kHz |
+| overload recovery, mean vout - vcm 20 to 25 ms after 10 ms at 1.2 V (project row) | at most 30 mV | -7.0 mV | -6.9 mV | -28.3 mV |
+| phase margin, worst loop | at least 60 deg | not measured: the tt run timed out | 79.2 deg | 75.9 deg |
+| vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.01 mV | 0.01 mV | 0.17 mV |
+| model's calibrated f0 against the transistors' | at most 2% | 1.85% | 1.93% | 1.33% |
 
-Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc. The
-datasheet (doc/datasheet.md) has the schematic and model columns beside these.
+Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc (-47.1 dBc at
+ff_hot). The datasheet (doc/datasheet.md) has the first cut's figures and the model's beside
+these.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
 signoff/pending lists what is still open, with the reason for each, and `make test` prints
-it: the input's low-frequency corner at ff and 70 C, 23.8 Hz against 20 Hz, which signoff
-judges and leaves open; and, as the project's own rows that signoff does not judge, the
+it: the output noise and the input's low-frequency corner at ff_hot, which signoff judges
+and leaves open (the pseudo-resistors there are 15 GOhm, not about 30); and, as the project's
+own rows that signoff does not judge, the
 replica's ramp at the two hot crossings with a 1.08 V supply, which CI does not run, the
 thirty-seed sigma of 1.71% against the 1.67% aimed at, and f0 after calibration at the
 crossings that `make corners` does not run yet.
@@ -68,7 +71,11 @@ prints every figure (4.4 minutes on a fresh clone of commit 917dc10, most of it 
 transient). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
-whole sign-off's verdict (20.3 minutes on 8 cores on a clean clone of commit 2971121).
+whole sign-off's verdict. On a clean clone of commit 4294127 it took 47 minutes on 8 cores
+(the calibrations and the operating-point transients past the gates' release), over the 30
+minutes aimed at, and ended `SIGNOFF FAIL`: the stability bench's run at tt passed its 20-minute
+limit, and the planted fault vdba2_code_bits_swapped no longer applied to the core. Both are
+mended after that run (limit 30 minutes, patch regenerated); `make test` was not run again.
 
 | target | what it writes | time on 8 cores |
 |---|---|---|

@@ -41,8 +41,8 @@ over its capacitance.
 The units and buffers lag a few degrees per integrator at 10 kHz, and each degree of lag lifts
 Q by about 1.2%. A 160 kOhm rppd resistor in series with each integrating capacitor
 (cells/lead_res.sp) adds a zero at 1/(2 pi 160 kOhm 5 pF) = 199 kHz, which leads by 2.9
-degrees at 10 kHz (hand figure). Each VDBA's net excess phase is then -1.01 and -0.98 degrees
-at tt, and Q is 0.712 (sign-off runs of 0b6a909, extracted).
+degrees at 10 kHz (hand figure). Each VDBA's net excess phase is then -1.04 and -1.03 degrees
+at tt, and Q is 0.713 (CI runs of commits 4294127 and d9b9f81, extracted).
 
 Every tail in the filter, the buffers and the replica is a DAC of its own: 0.6 of nominal
 plus binary segments of 0.8/31, all under fixed gate lines. The code moves every tail
@@ -113,44 +113,43 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 ## Characteristics
 
-Each figure names its netlist. "extracted" is the filter with VDBA1, VDBA2, the replica and
-the capacitor array from their extracted layouts and the rest from schematics, as signoff
-judges it; these come from the sign-off run of commit 0b6a909. "schematic" has every block from its
-schematic, with estimated wire loads, from `signoff sim signoff/mellow_quad.toml whole
---samples 0 --at ibias=100n --schematic` on the same circuits. The ladder ratio is set for
-the drawn blocks, whose parasitics slow both the replica and the filter, so on the schematic
-the search ends three or four codes lower and f0 sits 2.6 to 4.9% below the extracted
-filter's. The model rows are the real-number model's, from the model bench in the sign-off
-run.
+Each figure names its netlist and run. The left three columns are this cut, with VDBA1, VDBA2,
+the replica and the capacitor array from their extracted layouts and the rest from schematics,
+as signoff judges it, from the CI run of commit d9b9f81 (phase margins from the CI run of commit
+4294127). The whole bench takes .ac, .noise and the tone after the gates' release and, for the
+tone, after a 0.4 s hold. The right three columns are the first cut with its old pseudo-resistors,
+extracted, from the sign-off run of commit 0b6a909, whose benches took every figure in the first
+milliseconds after preset let go. The model rows are the real-number model's, from the model
+bench.
 
-| parameter | tt extracted | ss_cold extracted | ff_hot extracted | tt schematic | ss_cold schematic | ff_hot schematic | unit |
+| parameter | tt | ss_cold | ff_hot | tt, first cut | ss_cold, first cut | ff_hot, first cut | unit |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 10.05 | 9.92 | 9.91 | 9.56 | 9.65 | 9.65 | kHz |
-| -3 dB point after calibration | 10.12 | 9.73 | 10.22 | 9.60 | 9.44 | 9.91 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.712 | 0.693 | 0.729 | 0.710 | 0.692 | 0.726 | |
-| calibrated code | 18 | 18 | 17 | 14 | 15 | 14 | |
+| f0 after calibration (-90 degree point) | 10.03 | 10.12 | 10.10 | 10.05 | 9.92 | 9.91 | kHz |
+| -3 dB point after calibration | 10.10 | 9.92 | 10.43 | 10.12 | 9.73 | 10.22 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.713 | 0.693 | 0.730 | 0.712 | 0.693 | 0.729 | |
+| calibrated code | 18 | 19 | 18 | 18 | 18 | 17 | |
 | calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.92 | 1.68 | 2.28 | 1.91 | 1.67 | 2.27 | uW |
-| THD, 150 mVpp at 2 kHz | -61.9 | -60.2 | -63.1 | -60.7 | -59.5 | -62.4 | dBc |
-| HD2, HD3 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | -64.3, -63.1 | -63.6, -61.6 | -65.0, -65.9 | dBc |
-| vout DC minus vcm in the tone run | -0.23 | -0.17 | -0.44 | -0.16 | -0.11 | -0.35 | mV |
-| output noise, 100 Hz to 100 kHz | 119.7 | 107.2 | 139.7 | 126.4 | 111.5 | 148.2 | uVrms |
-| gain at 100 kHz, from 1 kHz | -38.9 | -38.5 | -39.7 | -40.1 | -39.3 | -40.4 | dB |
-| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.7 | 79.2 | 75.4 | | | | deg |
-| vout error 4 to 5 ms after a supply ramp | 0.25 | 0.27 | 0.42 | | | | mV |
-| replica output still moving at the end of auto-zero | 0.33 | 0.06 | 0.69 | 0.72 | 0.22 | 1.17 | mV per 2 cycles |
-| model: code, and f0 after calibration | 17, 10.01 | 18, 10.10 | 17, 10.10 | | | | kHz |
-| model: THD, 150 mVpp at 2 kHz (`make model` records of commit 0b6a909, units' compression only) | -63.9 | -62.4 | -66.6 | | | | dBc |
-| model bench, transistors: code, and f0 after calibration | 18, 10.05 | 18, 9.92 | 17, 9.91 | | | | kHz |
-| model's f0 error (at most 2%) | 0.44 | 1.80 | 1.93 | | | | % |
+| supply power, calibration off | 1.93 | 1.69 | 2.30 | 1.92 | 1.68 | 2.28 | uW |
+| THD, 150 mVpp at 2 kHz | -63.3 | -61.6 | -47.1 | -61.9 | -60.2 | -63.1 | dBc |
+| HD2, HD3 | -71.0, -64.6 | -71.2, -62.5 | -48.6, -57.5 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | dBc |
+| vout DC minus vcm in the tone run | -0.06 | 0.00 | -3.33 | -0.23 | -0.17 | -0.44 | mV |
+| output noise, 100 Hz to 100 kHz | 125.7 | 111.0 | 156.7 | 119.7 | 107.2 | 139.7 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.0 | -38.2 | -39.4 | -38.9 | -38.5 | -39.7 | dB |
+| input's high-pass corner at 70 C (ac bench, code 16) | 10.3 | 7.4 | 23.6 | | | 0.26 | Hz |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | not measured | 79.2 | 75.9 | 77.7 | 79.2 | 75.4 | deg |
+| vout error 4 to 5 ms after a supply ramp | 0.01 | 0.01 | 0.17 | 0.25 | 0.27 | 0.42 | mV |
+| replica output still moving at the end of auto-zero | 1.78 | 0.32 | 4.69 | 0.33 | 0.06 | 0.69 | mV per 2 cycles |
+| model: code, and f0 after calibration | 18, 10.21 | 19, 10.31 | 18, 10.23 | 17, 10.01 | 18, 10.10 | 17, 10.10 | kHz |
+| model bench, transistors: code, and f0 after calibration | 18, 10.03 | 19, 10.12 | 18, 10.10 | 18, 10.05 | 18, 9.92 | 17, 9.91 | kHz |
+| model's f0 error (at most 2%) | 1.85 | 1.93 | 1.33 | 0.44 | 1.80 | 1.93 | % |
 
-With ibias at 80 nA the calibration leaves 10.06 kHz at code 30 and Q 0.727; at 125 nA it
-leaves 9.95 kHz at code 9 and Q 0.705 (extracted, same run). The ten mismatch seeds of that
-run leave 9.67 to 10.20 kHz at codes 17 and 18, about a mean of 9966 Hz. The model leaves out
-the VDBAs' own wiring (VDBA2's z line alone adds 34 fF, the sum of the capacitances on z in
-the extracted VDBA2 that `make merged` writes), which is part of why its f0 sits
-above the transistors' at every corner, and at ff_hot its error is 1.93% of the 2% allowed
-(design review row 49).
+At ff_hot the noise and the input's high-pass corner miss their limits (see Known limits and
+signoff/pending), and the second harmonic of the tone is 22 dB above the first cut's.
+With ibias at 80 nA the calibration leaves 9.88 kHz at code 29 and Q 0.727; at 125 nA it leaves
+10.21 kHz at code 10 and Q 0.704. The ten mismatch seeds leave 9.70 to 10.11 kHz at codes 17
+and 18. The phase margin at tt was not measured: the stability bench's run at tt passed the 20
+minutes it was allowed, because its operating-point transient now runs past the gates' release
+(2.5 ms at a fixed step of 1 us); its limit is now 30 minutes.
 
 ### Mismatch
 
@@ -161,7 +160,8 @@ twelve and 19 on two, and Q stays between 0.702 and 0.730. Three sigma, 5.1%, do
 inside the 5% of the limit: mean minus three sigma is 9454 Hz, and the sigma misses the
 1.67% that the project aims at (signoff/pending, mc_sigma). Every one of the thirty seeds
 calibrates inside 9.5 to 10.5 kHz. CI runs the first ten of these seeds (see
-Characteristics).
+Characteristics). Those thirty seeds predate the new pseudo-resistors and were not run again on
+this cut.
 
 Where the spread comes from, from the same thirty runs: f0 divided by the tail current of the
 code that each seed found spreads by 0.89% (1 sigma), the filter's own gm/C mismatch, which
@@ -205,15 +205,15 @@ The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us
 FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the FSM holds it
 and starts the search when the timer ends. Preset then stays high until that search is done,
 736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. The first
-calibration leaves codes 18, 18 and 17 at tt, ss_cold and ff_hot, as the whole bench does.
+calibration leaves codes 18, 19 and 18 at tt, ss_cold and ff_hot, as the whole bench does.
 The sensor's DC level then steps from 0 to 0.6 V, which holds vout near the supply until a
-second calibration 0.5 ms later; that one leaves 17, 18 and 17, one code lower at tt,
-because the filter is still coming back from the rail while the replica auto-zeroes (design
-review row 44). The clock runs only while the FSM has work, and the bench says so. vout sits
-0.25, 0.27 and 0.42 mV from vcm 4 to 5 ms after the ramp at tt, ss_cold and ff_hot, and a run
-started with both Z nodes at vdd leaves that state within 172, 236 and 103 us (sign-off run
-of commit 0b6a909). A 500 ms run at ff_hot on the first cut's cells peaked at
-30.0 mV, 124 ms after the release, which is the drift of design review row 36.
+second calibration 0.5 ms later; that one leaves the same codes here (it left one code lower
+at tt on the first cut, design review row 44). The clock runs only while the FSM has work, and
+the bench says so. vout sits 0.01, 0.01 and 0.17 mV from vcm 4 to 5 ms after the ramp at tt,
+ss_cold and ff_hot, after the release of the gates has ended, and a run started with both Z
+nodes at vdd leaves that state within 171, 241 and 104 us (CI run of commit 4294127). A 500 ms
+run at ff_hot on the first cut's cells peaked at 30.0 mV, 124 ms after the release, which is
+the drift of design review row 36 that the new pseudo-resistors remove.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -226,8 +226,9 @@ of commit 0b6a909). A 500 ms run at ff_hot on the first cut's cells peaked at
 ![THD against amplitude, real-number model](thd_model.png)
 
 doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
-sign-off run of commit 0b6a909 (extracted), and the last from the records that `make model` wrote from
-the model bench's parameters on commit 0b6a909.
+CI run of commit d9b9f81 (extracted; the tone is the one after the 0.4 s hold), and the last from
+the records that `make model` wrote from the model bench's parameters on commit 0b6a909, before
+the new pseudo-resistors.
 
 ## Crossings
 
@@ -281,17 +282,17 @@ The pictures are drawn by doc/plot_layout.py from the GDS that `make gds` builds
 11,725 um2, buffer 1 13,969 um2, buffer 2 30,341 um2, the replica 28,518 um2 and the array
 32,664 um2. VDBA1 places the unit and buffer 1 side by side on one entry row, so the code,
 bias and supply buses run straight under both, and z climbs the channel between them to the
-buffer's input plate: 28,893 um2. VDBA2 mirrors its two units about that channel, so both
-outputs meet in its middle, and places buffer 2 beside the second unit: 95,898 um2, of which
+buffer's input plate: 29,208 um2. VDBA2 mirrors its two units about that channel, so both
+outputs meet in its middle, and places buffer 2 beside the second unit: 96,208 um2, of which
 the band above the units, about 180 by 210 um, is empty, because buffer 2's input plate sits
 at the top of its cell, 400 um above the units' outputs. The picture cells of the unit and
 buffers are the ones placed in the VDBAs. Each of the six passes the kit's DRC deck and LVS in
 signoff, and its own row on its extracted netlist at every corner; each VDBA's own row is its
 excess phase at 10 kHz as a follower onto its capacitor (at most 1.9 degrees either way, half
-of the lag that the Q row allows): -1.01, -0.26 and -1.64 deg for VDBA1 and -0.98, -0.18 and
--1.69 deg for VDBA2 at tt, ss_cold and ff_hot (`signoff run signoff/vdba1.toml` and
-`signoff/vdba2.toml` in the sign-off run of commit 0b6a909). The other blocks' figures are from each
-block's sign-off run of the same commit.
+of the lag that the Q row allows): -1.04, -0.29 and -1.63 deg for VDBA1 and -1.03, -0.23 and
+-1.80 deg for VDBA2 at tt, ss_cold and ff_hot (`signoff run signoff/vdba1.toml` and
+`signoff/vdba2.toml` in the CI run of commit 4294127), as are the areas. The other blocks'
+figures are from each block's sign-off run of commit 0b6a909, before the new pseudo-resistors.
 
 ## Model, logic and flow
 

@@ -502,3 +502,29 @@ gate and source, so that half's conductance swings with the signal by a factor o
 e^(75 mV / n Ut), and the current it passes at 2 kHz is no longer linear. Both grow as the
 resistance falls, so both come back with the filter lines' levels at ff_hot (the low-corner
 item in signoff/pending).
+
+## Calibration moved with the new replica
+
+With the replica's 1 um halves and the new hold lines, the CI run of commit 2962cf0 (drawn blocks
+extracted, N = 21.72) ended at code 16 at tt and ff_hot with f0 at 9577 and 9705 Hz, and the ten
+seeds at tt between 9250 and 9640 Hz, under the limit on most of them. f0 follows the ladder
+ratio N, so N became 22.8 (tt +5%, to put the seeds' mean near 10 kHz): r2 245.0 kOhm and r3
+128.5 kOhm, the string and the step unchanged. The CI run of commit d9b9f81 then ended at codes
+18, 19 and 18 with 10.03, 10.12 and 10.10 kHz.
+
+## Stability bench lost its replica cut
+
+The stability bench breaks the drawn replica's auto-zero loop at the PMOS pseudo-resistor halves
+whose source and well sit on the replica's output, picked by model, net and length. With the 1 um
+halves no device matched the old 0.3 um length, and every corner stopped with "no cut of the
+replica in auto-zero fits the netlist" (CI run of commit d9b9f81). The cut now asks for 0.3/1 um
+devices, which leaves out the 1 um wide output cascodes that also touch the output.
+
+## Planted fault and stability bench after the hold lines
+
+The CI run of commit 4294127 ended SIGNOFF FAIL on two items. The planted fault
+vdba2_code_bits_swapped edits the core's VDBA2 line, which had gained vfp and vfn, so its patch
+no longer applied; it is regenerated against the new line and `git apply --check` accepts it.
+The stability bench at tt did not finish in its 20 minutes: its filter deck's operating-point
+transient, which now runs 2.5 ms at 1 us past the release, took 19 minutes on its own with the
+machine loaded. Its limit is now 30 minutes. Neither change has been through a CI run.
