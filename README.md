@@ -47,7 +47,7 @@ and it ended `SIGNOFF FAIL` on two items of the bench and fault set (see Use).
 | vout - vcm after a 0.4 s hold (project row) | at most 30 mV | -0.04 mV | -0.05 mV | -0.24 mV |
 | f0 after the hold, three tones (project row) | 9.5 to 10.5 kHz | 9.94 kHz | 10.01 kHz | 10.04 kHz |
 | overload recovery, mean vout - vcm 20 to 25 ms after 10 ms at 1.2 V (project row) | at most 30 mV | -7.0 mV | -6.9 mV | -28.3 mV |
-| phase margin, worst loop | at least 60 deg | not measured: the tt run timed out | 79.2 deg | 75.9 deg |
+| phase margin, worst loop | at least 60 deg | 77.9 deg (`signoff sim` of commit e0290a4) | 79.2 deg | 75.9 deg |
 | vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.01 mV | 0.01 mV | 0.17 mV |
 | model's calibrated f0 against the transistors' | at most 2% | 1.85% | 1.93% | 1.33% |
 

@@ -136,7 +136,7 @@ bench.
 | output noise, 100 Hz to 100 kHz | 125.7 | 111.0 | 156.7 | 119.7 | 107.2 | 139.7 | uVrms |
 | gain at 100 kHz, from 1 kHz | -39.0 | -38.2 | -39.4 | -38.9 | -38.5 | -39.7 | dB |
 | input's high-pass corner at 70 C (ac bench, code 16) | 10.3 | 7.4 | 23.6 | | | 0.26 | Hz |
-| worst phase margin (buffers, bias follower, replica, preamplifier) | not measured | 79.2 | 75.9 | 77.7 | 79.2 | 75.4 | deg |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.9 | 79.2 | 75.9 | 77.7 | 79.2 | 75.4 | deg |
 | vout error 4 to 5 ms after a supply ramp | 0.01 | 0.01 | 0.17 | 0.25 | 0.27 | 0.42 | mV |
 | replica output still moving at the end of auto-zero | 1.78 | 0.32 | 4.69 | 0.33 | 0.06 | 0.69 | mV per 2 cycles |
 | model: code, and f0 after calibration | 18, 10.21 | 19, 10.31 | 18, 10.23 | 17, 10.01 | 18, 10.10 | 17, 10.10 | kHz |
@@ -147,9 +147,10 @@ At ff_hot the noise and the input's high-pass corner miss their limits (see Know
 signoff/pending), and the second harmonic of the tone is 22 dB above the first cut's.
 With ibias at 80 nA the calibration leaves 9.88 kHz at code 29 and Q 0.727; at 125 nA it leaves
 10.21 kHz at code 10 and Q 0.704. The ten mismatch seeds leave 9.70 to 10.11 kHz at codes 17
-and 18. The phase margin at tt was not measured: the stability bench's run at tt passed the 20
-minutes it was allowed, because its operating-point transient now runs past the gates' release
-(2.5 ms at a fixed step of 1 us); its limit is now 30 minutes.
+and 18. The phase margin at tt comes from `signoff sim signoff/mellow_quad.toml stability --corner tt`
+on commit e0290a4 (about 25 minutes): in the CI run the bench passed the 20 minutes it was
+allowed, because its operating-point transient now runs past the gates' release (2.5 ms at a
+fixed step of 1 us), and its limit is now 30 minutes.
 
 ### Mismatch
 
