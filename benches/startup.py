@@ -26,13 +26,14 @@ MAX_STEP = 5e-6
 DRIFT_MAX_STEP = 20e-6
 
 # The clock reaches only the FSM, so it runs only while the FSM has work: from a few cycles
-# before rst_n rises until the first calibration, which cal_en asks for inside the preset
-# timer and which therefore starts when the timer ends, is done, and around the second one.
-# Up to SINE_FROM, where the FSM only counts the timer, it is a digital source; after that a
-# 1 MHz sine through the bridge, which costs about 23 time points a cycle, and 5 ms of it
-# would dominate the run. Each window starts and ends on a whole microsecond, where the sine
-# is at its low peak, so no edge is cut.
-FIRST_CLOCK = (38e-6, 785e-6)
+# before rst_n rises until the preset timer has ended, and around the second calibration. The
+# first calibration, which cal_en asks for inside the preset timer, runs at once. While the FSM
+# only counts the timer, the clock is a digital source; while a search runs or preset falls, a
+# 1 MHz sine through the bridge, which costs about 23 time points a cycle. Each window starts
+# and ends on a whole microsecond, where the sine is at its low peak, so no edge is cut.
+FIRST_SEARCH_CLOCK = (38e-6, 300e-6)
+TIMER_CLOCK = (300e-6, SINE_FROM)
+FIRST_CLOCK_END = 560e-6
 SECOND_CLOCK = (1.5e-3, 1.734e-3)
 
 # Z nodes at vdd: each is tied to vdd through 100 kOhm once the supply is up, and let go while
@@ -77,8 +78,11 @@ def swap(deck, name, cards):
 def deck(setting, z_high, stop, max_step=MAX_STEP):
     """The calibration deck of the whole bench with this bench's sources and run. The main run
     holds the whole sequence, and the z_high run starts with both Z nodes at vdd."""
-    first = (SINE_FROM, FIRST_CLOCK[1])
-    sine = [first] if z_high else [first, SECOND_CLOCK]
+    release = (SINE_FROM, FIRST_CLOCK_END)
+    if z_high:
+        digital, sine = (FIRST_SEARCH_CLOCK[0], SINE_FROM), [release]
+    else:
+        digital, sine = TIMER_CLOCK, [FIRST_SEARCH_CLOCK, release, SECOND_CLOCK]
 
     enable = [(0, 0)]
     source = [(0, 0)]
@@ -86,7 +90,7 @@ def deck(setting, z_high, stop, max_step=MAX_STEP):
         enable += [*edge(FIRST_ENABLE, 0, "{vdd}"), *edge(ENABLE_LOW, "{vdd}", 0), *edge(SECOND_ENABLE, 0, "{vdd}")]
         source += [(STEP_AT, 0), (STEP_AT + STEP_RISE, 0.6)]
 
-    text = calibration_deck(setting, (FIRST_CLOCK[0], SINE_FROM), sine)
+    text = calibration_deck(setting, digital, sine)
     title = "start-up from Z nodes at vdd" if z_high else "start-up from a supply ramp"
     text = f"* {title}\n" + text.split("\n", 1)[1]
     text = swap(text, "vin_src", f"vin_src src 0 {pwl(source)}")
@@ -179,9 +183,10 @@ def node_errors(data, start, stop):
 def analyse_main(setting, data):
     half = setting.vdd / 2
     figures = {}
-    cycles, code, done = calibration(data, half, FIRST_ENABLE, FIRST_CLOCK[1])
-    # cal_en rose inside the preset timer, so preset must hold from reset to the end of that search.
-    release = event(data, "presetd", half, False, RESET_RELEASE, FIRST_CLOCK[1], "fall of preset")
+    cycles, code, done = calibration(data, half, FIRST_ENABLE, FIRST_SEARCH_CLOCK[1])
+    # cal_en rose inside the preset timer, and its search ran at once; preset must hold from
+    # reset until the timer ends, after that search.
+    release = event(data, "presetd", half, False, RESET_RELEASE, FIRST_CLOCK_END, "fall of preset")
     if release < done - PERIOD:
         raise BenchError(f"preset fell at {release * 1e6:.1f} us, before the first calibration was done "
                          f"at {done * 1e6:.1f} us")
@@ -196,7 +201,7 @@ def analyse_main(setting, data):
     figures["cal_cycles_second"] = cycles
     figures["code_second"] = code
     figures["second_release_us"] = second_release * 1e6
-    check_stopped(data, half, [(FIRST_CLOCK[1] + PERIOD, SECOND_CLOCK[0] - PERIOD),
+    check_stopped(data, half, [(FIRST_CLOCK_END + PERIOD, SECOND_CLOCK[0] - PERIOD),
                                (SECOND_CLOCK[1] + PERIOD, data.time[-1])])
 
     figures["vout_before_step_mv"] = output_error(data, STEP_AT - 100e-6, STEP_AT)
@@ -212,8 +217,8 @@ def analyse_z_high(setting, data):
     z1, z2 = data.at("xcore.z1", PULL[1]), data.at("xcore.z2", PULL[1])
     if min(z1, z2) < vdd - 0.05:
         raise BenchError(f"the pull left the Z nodes at {z1:.3f} and {z2:.3f} V, not at vdd ({vdd:.3f} V)")
-    release = event(data, "presetd", half, False, RESET_RELEASE, FIRST_CLOCK[1], "fall of preset")
-    check_stopped(data, half, [(FIRST_CLOCK[1] + PERIOD, data.time[-1])])
+    release = event(data, "presetd", half, False, RESET_RELEASE, FIRST_CLOCK_END, "fall of preset")
+    check_stopped(data, half, [(FIRST_CLOCK_END + PERIOD, data.time[-1])])
 
     # Both Z nodes must have come down to vcm while preset still held the gates.
     left = max(event(data, "xcore.z1", data.at("vcm", release) + 0.05, False, PULL[1], release, "fall of Z1 to vcm"),
@@ -260,9 +265,11 @@ def main():
 
     setting = Setting()
     compile_fsm(setting)
-    clock = " and ".join(f"{start * 1e6:.0f} to {end * 1e6:.0f} us" for start, end in (FIRST_CLOCK, SECOND_CLOCK))
+    clock = " and ".join(f"{start * 1e6:.0f} to {end * 1e6:.0f} us"
+                         for start, end in ((FIRST_SEARCH_CLOCK[0], FIRST_CLOCK_END), SECOND_CLOCK))
     print(f"note: the clock runs from {clock} only, because it reaches only the FSM, which is idle in between; "
-          f"up to {SINE_FROM * 1e6:.0f} us, while the FSM only counts its preset timer, it is a digital source")
+          f"from {TIMER_CLOCK[0] * 1e6:.0f} to {TIMER_CLOCK[1] * 1e6:.0f} us, while the FSM only counts its "
+          f"preset timer, it is a digital source")
 
     stop = WINDOW[1] + arguments.drift_ms * 1e-3
     run(setting, "main", deck(setting, False, stop, DRIFT_MAX_STEP if arguments.drift_ms else MAX_STEP))

@@ -24,9 +24,9 @@ from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, BenchError, Setting,
 from measure import MeasureError, acresp, tone, wrdata
 
 PERIOD = 1e-6
-# cal_en rises after the 512 cycles of the preset timer, which end 553 us in, so the calibration
-# starts on its edge and cal_cycles counts the search itself. An edge inside the timer is held
-# until the timer ends; the start-up bench runs that case.
+# cal_en rises after the 512 cycles of the preset timer, which end 553 us in, and the
+# calibration starts on its edge. An edge inside the timer starts its search on the edge too;
+# the start-up bench runs that case, 10 us after rst_n.
 RESET_RELEASE = 40e-6
 CAL_EN_RISE = 560e-6
 CAL_END = 790e-6

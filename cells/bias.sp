@@ -13,10 +13,10 @@ xpp presetb preset vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xda ra vbn vss vss sg13_lv_nmos w=79.2u l=10u ng=264 $ stack of three, 2.64 sq at 100 nA: the tails' density, 38 nA/sq
 xdb rb vbn ra vss sg13_lv_nmos w=79.2u l=10u ng=264
 xdc ibias vbn rb vss sg13_lv_nmos w=79.2u l=10u ng=264
-xfa vdd ibias fa vss sg13_lv_nmos w=0.15u l=10u $ follower, stack of three: at 500 nA/sq it keeps 0.13 V of Vgs even at ff and 70 C
-xfb fa ibias fb vss sg13_lv_nmos w=0.15u l=10u
-xfc fb ibias vbn vss sg13_lv_nmos w=0.15u l=10u
-xs vbn vbn vss vss sg13_lv_nmos w=4.5u l=10u ng=15 $ follower load, about 20 nA: fast enough to settle the 20 pF line 20 us after a supply ramp
+xfa vdd ibias fa vss sg13_lv_nmos w=0.9u l=10u $ follower, stack of three at 4 uA/sq, as the 0.15 um stack at 20 nA was: it keeps 0.13 V of Vgs even at ff and 70 C
+xfb fa ibias fb vss sg13_lv_nmos w=0.9u l=10u
+xfc fb ibias vbn vss sg13_lv_nmos w=0.9u l=10u
+xs vbn vbn vss vss sg13_lv_nmos w=27u l=10u ng=90 $ follower load, about 120 nA: gm near 1 uS in the follower, so the line is within 0.1 mV of its level about 60 us after a supply ramp ends (see below)
 
 * folding source and cascode line, 17 nA per 0.3 um finger
 * Four fingers carry 68 nA, so the line comes back from the overshoot of a supply ramp
@@ -36,7 +36,11 @@ xbc vbnb vbnb bb vss sg13_lv_nmos w=2.7u l=10u ng=9
 * near 80 and two poles below 30 kHz, the 25 pF vbn line and the ibias node, which left it
 * 18 to 36 degrees of margin. Above a few kHz this capacitor couples vbn to ibias directly,
 * so the stack works as a plain diode on a third of its own gm and ibias becomes the one pole.
-xkc ibias vbn cap_cmim w=81.6u l=81.6u $ 10 pF, about 40% of the line
+* After a supply ramp the line's last error decays with C (gd + gs) / (gd gf), the stack's,
+* the load's and the follower's gm (3, 3.6 and about 1 uS): about 9 us. With 10 pF and a
+* 20 nA follower it was about 60 us, and a search that started 10 us after rst_n read the
+* tails 1 to 3% low and ended up to one code high.
+xkc ibias vbn cap_cmim w=54.8u l=54.8u $ 4.5 pF
 
 * Hold lines for the pseudo-resistors. Each line is the gate voltage at which a replica of 250
 * pseudo-resistor halves, with its source on vcm, carries 0.38 nA, so each half in the cores

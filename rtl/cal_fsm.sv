@@ -2,13 +2,11 @@
 
 // Calibration sequencer for the filter's trim code. After reset it holds preset for 512 clock
 // cycles so that the floating gates settle, and every rising edge of cal_en runs one
-// successive-approximation search. An edge that comes while the preset timer runs is held, and
-// its search starts when the timer ends, because the bias lines are still settling from the
-// supply ramp until then: a search started 5 us after reset found code 31 at ss_cold, and one
-// started 460 us after reset code 15 (whole-filter calibration deck, drawn blocks extracted).
-// Each search runs 8 cycles of power-up with the replica output held at vcm, 24 of auto-zero,
-// then five bit trials of 38 cycles each, MSB first, and a two-cycle final load. Every output
-// comes straight from a flop, because each one drives an analog switch.
+// successive-approximation search at once, inside the preset timer too: preset then stays high
+// until both the timer and the search have ended. Each search runs 8 cycles of power-up with
+// the replica output held at vcm, 24 of auto-zero, then five bit trials of 38 cycles each, MSB
+// first, and a two-cycle final load. Every output comes straight from a flop, because each one
+// drives an analog switch.
 
 module cal_fsm (
     input  logic       clk,
@@ -53,8 +51,6 @@ module cal_fsm (
     logic       reset_n;
     logic [2:0] enable_sync;
     logic       start;
-    logic       timer_done;
-    logic       pending, pending_next;
 
     // Reset synchroniser
     // rst_n asserts at once but is released two edges later, so that no flop sees the release
@@ -79,11 +75,6 @@ module cal_fsm (
 
     // Preset timer
     assign timer_next = (timer == TIMER_END) ? timer : timer + 1'b1;
-    assign timer_done = timer == TIMER_END;
-
-    // A cal_en edge inside the preset timer waits for its end. Only an idle FSM can see one,
-    // since no search starts before the timer ends.
-    assign pending_next = (pending || (start && !timer_done)) && !(state_next == AUTOZERO);
 
     // Sequence
     always_comb begin
@@ -96,7 +87,7 @@ module cal_fsm (
         case (state)
             IDLE: begin
                 count_next = '0;
-                if ((start || pending) && timer_done) begin
+                if (start) begin
                     state_next = AUTOZERO;
                     code_next = MID_CODE;
                     done_next = 1'b0;
@@ -143,7 +134,6 @@ module cal_fsm (
             count <= '0;
             bit_index <= '0;
             timer <= '0;
-            pending <= 1'b0;
             code <= MID_CODE;
             preset <= 1'b1;
             az <= 1'b0;
@@ -157,10 +147,8 @@ module cal_fsm (
             count <= count_next;
             bit_index <= bit_index_next;
             timer <= timer_next;
-            pending <= pending_next;
             code <= code_next;
-            // A held edge keeps preset on from the timer's end into its search.
-            preset <= (timer_next != TIMER_END) || (state_next != IDLE) || pending_next;
+            preset <= (timer_next != TIMER_END) || (state_next != IDLE);
             az <= state_next == AUTOZERO;
             cal_pwr <= (state_next == AUTOZERO) || (state_next == TRIAL);
             // During power-up rst and az together hold the replica output at vcm.

@@ -77,24 +77,20 @@ module cal_fsm_model_tb;
     // Monitors
     // edges counts rising clock edges since rst_n rose, and the preset timer ends on the 512th.
     int  edges = 0;
-    real timer_end_time = 0.0;
     int  done_edges = 0;
     real done_time = 0.0;
     logic watch_preset = 1'b0;
     logic watch_idle = 1'b0;
     int  preset_drops = 0;
     int  idle_violations = 0;
-    int  early_power = 0;
-    logic watch_early = 1'b0;
+    logic watch_timer = 1'b0;
+    int  timer_drops = 0;
 
     always @(posedge clk or negedge rst_n)
         if (!rst_n)
             edges = 0;
-        else begin
+        else
             edges++;
-            if (edges == PRESET_EDGES)
-                timer_end_time = $realtime;
-        end
 
     always @(posedge cal_done) begin
         done_edges++;
@@ -106,8 +102,8 @@ module cal_fsm_model_tb;
             preset_drops++;
         if (watch_idle && (cal_pwr !== 1'b0 || step !== 1'b0 || strobe !== 1'b0 || az !== 1'b0 || rst !== 1'b0))
             idle_violations++;
-        if (watch_early && cal_pwr !== 1'b0)
-            early_power++;
+        if (watch_timer && edges < PRESET_EDGES && preset !== 1'b1)
+            timer_drops++;
     end
 
     // preset is watched from the synchroniser's latency after cal_en until cal_done
@@ -161,12 +157,11 @@ module cal_fsm_model_tb;
         high = (high < 0) ? 0 : (high > 31) ? 31 : high;
     endtask
 
-    // One calibration and its checks
-    // start is 0 for a search that starts on its own cal_en edge, or 1 for an edge held by the
-    // preset timer, whose search starts when the timer ends.
-    task automatic finish_calibration(input string name, input real enable_time, input logic held, input int first_done);
+    // One calibration and its checks. Every search starts on its own cal_en edge, inside the
+    // preset timer too, and cal_done counts from that edge.
+    task automatic finish_calibration(input string name, input real enable_time, input int first_done);
         int  low, high, step_count;
-        real start, cycles;
+        real cycles;
         expected_codes(low, high);
         step_count = 0;
         while (done_edges == first_done && step_count < (PRESET_EDGES + 2 * CYCLE_LIMIT) * STEPS_PER_CLOCK) begin
@@ -174,20 +169,16 @@ module cal_fsm_model_tb;
             step_count++;
         end
         watch_preset = 1'b0;
-        watch_early = 1'b0;
         cases++;
 
         check(name, done_edges == first_done + 1, "cal_done did not rise");
-        start = held ? timer_end_time : enable_time;
-        cycles = (done_time - start) / PERIOD;
+        cycles = (done_time - enable_time) / PERIOD;
         check(name, done_edges == first_done + 1 && cycles <= CYCLE_LIMIT && cycles > 0,
-              $sformatf("cal_done came %.2f cycles after the search's start", cycles));
+              $sformatf("cal_done came %.2f cycles after the cal_en edge", cycles));
         check(name, code >= low && code <= high,
               $sformatf("code %0d, where %0d%0s was expected", code, low, (high != low) ? $sformatf(" or %0d", high) : ""));
         check(name, preset_drops == 0,
               $sformatf("preset was low for %0d steps between the synchronised cal_en and cal_done", preset_drops));
-        if (held)
-            check(name, early_power == 0, $sformatf("the search powered up %0d steps before the timer ended", early_power));
 
         // powered down afterwards, with no second search
         cal_en = 1'b0;
@@ -208,7 +199,7 @@ module cal_fsm_model_tb;
         cal_en = 1'b1;
         enable_time = $realtime;
         watch_preset_from_sync();
-        finish_calibration(name, enable_time, 1'b0, first_done);
+        finish_calibration(name, enable_time, first_done);
     endtask
 
     // reset, then wait until the preset timer has ended
@@ -256,7 +247,7 @@ module cal_fsm_model_tb;
         cal_en = 1'b0;
         wait_cycles(20);
         cal_en = 1'b1;
-        finish_calibration("second cal_en during a calibration", enable_time, 1'b0, first_done);
+        finish_calibration("second cal_en during a calibration", enable_time, first_done);
 
         // a glitch between two clock edges is never sampled
         previous_code = code;
@@ -282,7 +273,7 @@ module cal_fsm_model_tb;
         watch_preset_from_sync();
         #(PERIOD * 4 / 10) cal_en = 1'b0;
         wait_steps(1);
-        finish_calibration("glitch across a clock edge", enable_time, 1'b0, first_done);
+        finish_calibration("glitch across a clock edge", enable_time, first_done);
 
         // reset in the middle of a calibration
         step_voltage = step_for_aim(7.0);
@@ -296,47 +287,52 @@ module cal_fsm_model_tb;
               $sformatf("outputs in reset: cal_pwr %b step %b strobe %b az %b rst %b cal_done %b preset %b code %0d",
                         cal_pwr, step, strobe, az, rst, cal_done, preset, code));
         cal_en = 1'b0;
+        timer_drops = 0;
+        watch_timer = 1'b1;
         wait_cycles(5);
         rst_n = 1'b1;
 
-        // cal_en during the preset timer, with a second edge while the first is held
+        // cal_en during the preset timer, with a second edge while its search runs: the search
+        // starts on the first edge and ends long before the timer, which still holds preset
         wait_cycles(100);
         step_voltage = step_for_aim(7.0);
         first_done = done_edges;
-        early_power = 0;
         cal_en = 1'b1;
         enable_time = $realtime;
         watch_preset_from_sync();
-        watch_early = 1'b1;
         wait_cycles(3);
         cal_en = 1'b0;
         wait_cycles(3);
         cal_en = 1'b1;
-        while (edges < PRESET_EDGES)
+        finish_calibration("cal_en during the preset timer", enable_time, first_done);
+        while (edges < PRESET_EDGES + 2)
             wait_steps(1);
-        watch_early = 1'b0;
-        finish_calibration("cal_en during the preset timer", enable_time, 1'b1, first_done);
+        watch_timer = 1'b0;
+        check("cal_en during the preset timer", timer_drops == 0 && preset === 1'b0 && done_edges == first_done + 1,
+              $sformatf("preset low for %0d steps before the timer ended, preset %b two cycles after it, %0d searches",
+                        timer_drops, preset, done_edges - first_done));
 
-        // after a second reset, cal_en two cycles before the timer ends
+        // after a second reset, cal_en two cycles before the timer ends: preset holds from the
+        // timer into the search, until cal_done
         rst_n = 1'b0;
+        timer_drops = 0;
+        watch_timer = 1'b1;
         wait_cycles(5);
         rst_n = 1'b1;
         while (edges < PRESET_EDGES - 2)
             wait_steps(1);
         step_voltage = step_for_aim(29.0);
         first_done = done_edges;
-        early_power = 0;
         cal_en = 1'b1;
         enable_time = $realtime;
         watch_preset_from_sync();
-        watch_early = 1'b1;
-        while (edges < PRESET_EDGES)
-            wait_steps(1);
-        watch_early = 1'b0;
-        finish_calibration("cal_en two cycles before the timer ends", enable_time, 1'b1, first_done);
+        finish_calibration("cal_en two cycles before the timer ends", enable_time, first_done);
+        watch_timer = 1'b0;
+        check("cal_en two cycles before the timer ends", timer_drops == 0,
+              $sformatf("preset low for %0d steps before the timer ended", timer_drops));
 
         // and one more after that, on its own edge
-        calibrate("after the held one, aim 2.5", 2.5, 0.0);
+        calibrate("after the one inside the timer, aim 2.5", 2.5, 0.0);
 
         $display("logic bench: %0d cases, %0d checks", cases, checks);
         $display("failures = %0d", failures);

@@ -73,7 +73,7 @@ module cal_fsm_reset_tb;
         #(3 * PERIOD + 300) cal_en = 1'b0;
         #(7 * PERIOD) rst_n = 1'b1;
 
-        // first calibration asked for while the preset timer runs; it starts when the timer ends
+        // first calibration asked for while the preset timer runs; it starts on its edge
         #(40 * PERIOD) cal_en = 1'b1;
         #(300 * PERIOD) cal_en = 1'b0;
 
@@ -81,7 +81,7 @@ module cal_fsm_reset_tb;
         #(600 * PERIOD) cal_en = 1'b1;
         #(100 * PERIOD) cal_en = 1'b0;
 
-        // reset in the middle of that calibration, then a third one, held until the new timer ends
+        // reset in the middle of that calibration, then a third one inside the new timer
         #(20 * PERIOD + 700) rst_n = 1'b0;
         #(5 * PERIOD) rst_n = 1'b1;
         #(20 * PERIOD) cal_en = 1'b1;

@@ -45,8 +45,6 @@ module cal_fsm_sequence_tb;
     logic       ref_done = 1'b0;
     logic [4:0] ref_code = 5'd16;
     logic [3:0] pin_history = '0;
-    logic       ref_held = 1'b0;
-    real        timer_end_time = 0.0;
 
     function automatic logic [11:0] expected();
         logic busy, in_trial;
@@ -60,7 +58,7 @@ module cal_fsm_sequence_tb;
                 in_trial && phase >= 4 && phase <= 36,
                 (in_trial && phase < 4) || (busy && cal_cycle < 8),
                 busy && cal_cycle < 32,
-                !rst_n || busy || edges < PRESET_EDGES || ref_held,
+                !rst_n || busy || edges < PRESET_EDGES,
                 ref_code};
     endfunction
 
@@ -71,12 +69,9 @@ module cal_fsm_sequence_tb;
             ref_done = 1'b0;
             ref_code = 5'd16;
             pin_history = '0;
-            ref_held = 1'b0;
         end else begin
             int bit_index;
             edges++;
-            if (edges == PRESET_EDGES)
-                timer_end_time = $realtime;
 
             // The synchronisers ignore cal_en for the two edges in which reset is still released.
             pin_history = {pin_history[2:0], cal_en && edges > 2};
@@ -94,16 +89,11 @@ module cal_fsm_sequence_tb;
                 ref_done = 1'b1;
             end else if (cal_cycle >= 0) begin
                 cal_cycle++;
-            end else if ((pin_history[2] && !pin_history[3]) || ref_held) begin
-                // An edge inside the preset timer is held until the edge after the timer's last.
-                if (edges > PRESET_EDGES) begin
-                    cal_cycle = 0;
-                    ref_done = 1'b0;
-                    ref_code = 5'd16;
-                    ref_held = 1'b0;
-                end else begin
-                    ref_held = 1'b1;
-                end
+            end else if (pin_history[2] && !pin_history[3]) begin
+                // A search starts on the synchronised edge, inside the preset timer too.
+                cal_cycle = 0;
+                ref_done = 1'b0;
+                ref_code = 5'd16;
             end
         end
 
@@ -164,25 +154,27 @@ module cal_fsm_sequence_tb;
         repeat (30) @(posedge clk);
     endtask
 
-    // cal_en inside the preset timer: the search starts when the timer ends, and a second edge
-    // while the first is held adds nothing.
-    task automatic calibrate_held(input logic [4:0] goal, input int offset);
+    // cal_en inside the preset timer: the search starts on the edge, a second edge soon after it
+    // adds nothing, and preset holds until both the timer and the search have ended.
+    task automatic calibrate_in_timer(input logic [4:0] goal, input int offset);
         real cycles;
         target = goal;
         @(posedge clk);
         #(offset) cal_en = 1'b1;
+        enable_time = $realtime;
         repeat (3) @(posedge clk);
         #(PERIOD / 4) cal_en = 1'b0;
         repeat (2) @(posedge clk);
         #(PERIOD / 4) cal_en = 1'b1;
 
-        while (edges < PRESET_EDGES + CAL_LENGTH + 4)
+        while (edges < PRESET_EDGES + 4 || cal_cycle >= 0)
             @(posedge clk);
         #1;
-        cycles = (done_time - timer_end_time) / PERIOD;
+        cycles = (done_time - enable_time) / PERIOD;
         calibrations++;
-        $display("sequence: target %0d, code %0d, %0.1f cycles from the timer's end to cal_done", goal, code, cycles);
-        if (cal_done !== 1'b1 || code !== goal || cycles <= 224.5 || cycles > 225.5)
+        $display("sequence: target %0d, code %0d, %0.1f cycles from cal_en inside the preset timer to cal_done",
+                 goal, code, cycles);
+        if (cal_done !== 1'b1 || code !== goal || cycles <= 226.0 || cycles > 227.0)
             failed_runs++;
         cal_en = 1'b0;
         repeat (30) @(posedge clk);
@@ -194,7 +186,7 @@ module cal_fsm_sequence_tb;
 
         // calibration asked for inside the preset timer
         repeat (60) @(posedge clk);
-        calibrate_held(5'd21, 300);
+        calibrate_in_timer(5'd21, 300);
 
         for (int i = 0; i < 9; i++)
             calibrate(goals[i], 50 + 100 * i);
@@ -220,7 +212,7 @@ module cal_fsm_sequence_tb;
         #(3 * PERIOD) rst_n = 1'b1;
         while (edges < PRESET_EDGES - 6)
             @(posedge clk);
-        calibrate_held(5'd9, 700);
+        calibrate_in_timer(5'd9, 700);
 
         $display("sequence check: %0d calibrations, %0d failed, %0d cycles compared, %0d mismatching",
                  calibrations + 1, failed_runs, checked, mismatches);
