@@ -227,9 +227,9 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
        settled level, and the offset stored with starved folds holds the ramp at 62% of its
        settled slope for the whole search (calibration deck at ss_cold, commit 79c72ff).
      - serious
-     - The FSM holds a cal_en edge that comes inside the preset timer and starts the search
-       when the timer ends. N set again from the three corners (20.7). The start-up bench at
-       tt then leaves codes 17 and 16 (drawn blocks extracted, commit ebcb9a6 with N = 20.7).
+     - The FSM held a cal_en edge that came inside the preset timer until the timer ended
+       (replaced, row 59). N set again from the three corners (20.7). The start-up bench at
+       tt then left codes 17 and 16 (drawn blocks extracted, commit ebcb9a6 with N = 20.7).
      - startup: code_first (edge inside the timer) against code_second; whole: f0 (cal_en
        after the timer)
    * - 34
@@ -471,3 +471,9 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - typ, corners, mc and model depend on make merged (commit 917dc10; make typ then ran in
        4.4 minutes on a fresh clone).
      - make typ on a fresh clone
+   * - 59
+     - A calibration asked for at wake waited for the preset timer: cal_done 726 cycles after
+       cal_en.
+     - serious
+     - Searches start on their edge; the tail line's follower carries 120 nA.
+     - startup: cal_cycles_wake, code_first

@@ -19,7 +19,7 @@ from the filter with those blocks extracted unless a table says otherwise.
 | ibias | reference | 100 nA into the pin | the pin is the drain of the tail line's reference device |
 | clk | input | 1 MHz | |
 | rst_n | input | active low | low for at least 10 us after vdd is up |
-| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs; an edge inside the preset timer starts its calibration when the timer ends |
+| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs; every edge, one inside the preset timer too, starts its search at once, and cal_done comes 226 to 227 cycles after it |
 | cal_done, code[4:0] | output | | calibration finished, trim code held |
 
 ## Operation
@@ -56,13 +56,10 @@ every gate's high-pass corner sweeps from several kHz down through the band and 
 its input's mean rather than the value it had on the edge. The replica's pseudo-resistors are
 held off after auto-zero instead, because one of its gates is referred to the ramping output.
 
-A cal_en edge that comes while the preset timer runs is held, and its calibration starts when
-the timer ends. After a supply ramp at ss_cold the folding line is still 16 to 60 mV above its
-settled level during an auto-zero made at once, and the offset stored then spoils the whole
-search (code 31 at ss_cold with the edge 5 us after rst_n, calibration deck of commit
-79c72ff, extracted; design review row 33). So at wake cal_done comes 736 cycles after rst_n
-(start-up bench, sign-off run of 0b6a909), and the 226 cycles below count from an edge after
-the timer.
+Every cal_en edge starts its search at once, one that comes while the preset timer runs too,
+and cal_done comes 226 to 227 cycles after the edge; preset then holds until both the timer and
+the search have ended. A search right after a supply ramp reads the tail line while the
+filter's own start-up still moves it (see Start-up and Known limits).
 
 ### Calibration
 
@@ -363,7 +360,9 @@ sign-off run of commit 0b6a909.
   (see Crossings), and f0 after calibration at the crossings is not run.
 - A calibration asked for while a sensor DC step still holds the filter at the rail can end
   one code low (design review row 44).
-- A cal_en edge inside the 512-cycle preset timer waits for the timer's end, so at wake
-  cal_done comes about 736 cycles after rst_n.
+- A calibration asked for within about 200 us of a supply ramp runs while the filter's own
+  start-up still moves the tail line: in scratch decks its trials ramp a third of a code low,
+  and in the start-up bench it leaves one code more than a calibration after the timer at
+  ff_hot (doc/failures.md).
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.

@@ -528,3 +528,45 @@ no longer applied; it is regenerated against the new line and `git apply --check
 The stability bench at tt did not finish in its 20 minutes: its filter deck's operating-point
 transient, which now runs 2.5 ms at 1 us past the release, took 19 minutes on its own with the
 machine loaded. Its limit is now 30 minutes. Neither change has been through a CI run.
+
+## A calibration at wake waited for the preset timer
+
+The FSM held a cal_en edge that came inside the 512-cycle preset timer and started its search
+when the timer ended (the fix of "Calibration at ss_cold railed on the drawn blocks" above), so
+a calibration asked for 10 us after rst_n ended 726 cycles after its edge, against the 250 of
+the specification. The start-up bench printed that figure and no row judged it; the whole
+bench raised cal_en after the timer, and the logic bench counted a held edge from the timer's
+end. The project row cal_cycles_wake now judges the start-up bench's figure.
+
+The FSM now starts every search on its edge, and preset holds until both the timer and the
+search have ended. What had made the hold necessary was measured in scratch decks (not kept):
+the core with its drawn blocks extracted, static code 16, preset high, a 20 us supply ramp,
+and the FSM's power-up, auto-zero and trial pulses from sources, with trials starting 10 us
+after rst_n compared with the same trials 1 ms later. With the old bias block the tail line
+vbn was still 4.7 mV low 35 us after the ramp and 1.2 mV low 100 us after it (time constant
+about 60 us, set by the 20 nA follower and the 10 pF across it); the first trial ramped 12.5 mV
+(1.8 codes) low at tt, and an offset of 5 mV (0.75 code) stayed from an auto-zero made on the
+moving line.
+
+Attempt 1, kept: the follower and its load carry 120 nA at the follower's old density, and
+the capacitor across the follower is 4.5 pF. vbn is within 0.1 mV of its level about 60 us
+after the ramp, and the loop's margin in a scratch loop-gain deck went from 78 to 71 degrees
+at tt (74 and 77 at ss_cold and ff_hot). The early trials then ramp 0.34, 0.34 and 0.38 codes
+low at tt, ss_cold and ff_hot. With VDBA1 and VDBA2 taken out of the deck the same comparison
+gives 0.02, 0.02 and 0.14 codes: the rest comes from the filter's own start-up. While preset
+holds, VDBA2's gates follow w1 and vout, which take 100 to 200 us to reach vcm after a ramp;
+the units' tail nodes follow the gates, and the tail devices' gate-drain capacitance puts
+about 100 pA into each VDBA's vbn pin, which moves vbn by tens of microvolts during the
+replica's auto-zero.
+
+Attempt 2, not kept: the filter's tails behind 2 or 5 MOhm from vbn. The error fell to 0.2 and
+0.15 codes at tt but stayed at 0.38 at ff_hot, because the filter side's slow RC leaves vbn
+moving during auto-zero.
+
+Attempt 3, not kept: 20 more power-up cycles before auto-zero, 246.5 cycles in all. The error
+fell to 0.10, 0.21 and 0.22 codes, for 20 of the 23.5 cycles left under the limit.
+
+In the start-up bench the calibration at wake leaves the code that a calibration after the
+timer leaves at tt and ss_cold, and one code higher at ff_hot (see the datasheet, Start-up). A
+tail line that the filter's start-up cannot move would need a cascode over each unit's tail
+DAC, in the drawn unit.

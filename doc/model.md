@@ -138,18 +138,20 @@ known. It prints `failures = N`, the number of failed checks, beside the reset t
 | a 300 ns glitch between clock edges | no search and no change |
 | a 400 ns glitch across a clock edge | one search |
 | reset 120 cycles into a calibration | calibration blocks off, cal_done low, preset high, code 16 at once |
-| cal_en 100 cycles into the preset timer, with a second edge while it is held | no power before the timer ends, search timed from the timer's end |
-| cal_en two cycles before the timer ends, after a second reset, and one more after it | as above |
+| cal_en 100 cycles into the preset timer, with a second edge while its search runs | one search, timed from the first edge; preset high until the timer ends |
+| cal_en two cycles before the timer ends, after a second reset, and one more after it | search timed from its edge; preset high from the timer into the search until cal_done |
 
-Every calibration is also checked for cal_done within 250 cycles of the search's start (the
-cal_en edge, or the timer's end for a held edge), for preset high from cal_en until cal_done,
+Every calibration is also checked for cal_done within 250 cycles of its cal_en edge, inside
+the preset timer too, for preset high from cal_en until cal_done,
 and for cal_pwr, az, rst, step and strobe low for 40 cycles afterwards. An aim exactly on a
 half code is a tie, because the upper code's ramp then meets the threshold exactly, and
 either neighbour passes. cal_en reaches the FSM through two synchroniser flops and an edge
 detect, so preset is checked from the third clock edge after the cal_en edge. All 98 cases
-and 484 checks pass. Mutated copies of the FSM (comparator decision inverted, strobe one
-cycle early, preset not held, held edge dropped, cal_pwr left on, the planted code-reset
-fault) and a comparator with its offset sign swapped each give misses.
+and 484 checks pass. Mutated copies of the FSM (comparator decision inverted: 96 misses;
+strobe one cycle early: 80; preset not held after the timer: 95; an edge inside the timer held
+until the timer ends, as the FSM once did: 1; cal_pwr left on: 97; the planted code-reset
+fault: 1, and 510 unknown outputs in the reset test) and a comparator with its offset sign
+swapped each give misses (Icarus, run by hand on the present FSM).
 
 ## What the model leaves out
 
