@@ -360,9 +360,10 @@ sign-off run of commit 0b6a909.
   (see Crossings), and f0 after calibration at the crossings is not run.
 - A calibration asked for while a sensor DC step still holds the filter at the rail can end
   one code low (design review row 44).
-- A calibration asked for within about 200 us of a supply ramp runs while the filter's own
-  start-up still moves the tail line: in scratch decks its trials ramp a third of a code low,
-  and in the start-up bench it leaves one code more than a calibration after the timer at
-  ff_hot (doc/failures.md).
+- A cal_en edge inside the preset timer gets its cal_done 226 to 227 cycles later, as any
+  other edge does, but a calibration asked for within about 200 us of a supply ramp runs
+  while the filter's own start-up still moves the tail line: in scratch decks its trials ramp
+  a third of a code low, and in the start-up bench it leaves one code more than a calibration
+  after the timer at ff_hot (doc/failures.md).
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.

@@ -570,3 +570,11 @@ In the start-up bench the calibration at wake leaves the code that a calibration
 timer leaves at tt and ss_cold, and one code higher at ff_hot (see the datasheet, Start-up). A
 tail line that the filter's start-up cannot move would need a cascode over each unit's tail
 DAC, in the drawn unit.
+
+## Whole and stability benches past 30 minutes
+
+In the CI run of commit 2296bda two benches stopped at their 30-minute limits with the machine
+loaded by the other benches: the whole bench at ss_cold, whose small-signal transient failed
+at 1 us and then took 19 minutes at 0.25 us, so the overload run was cut off; and the stability
+bench at tt, whose ten AC sweeps of the core took about 3 minutes each. Both limits are now 45
+minutes; a CI run then takes well over the 30 minutes that the specification aims at.
