@@ -40,9 +40,10 @@ cvcm vcm 0 10p
 * hold lines, the bias block's devices
 {inlined("bias")}
 
-* code {MID_CODE}, preset let go as the FSM does at cal_done
+* code {MID_CODE}, preset let go as the FSM does at cal_done, over 1 us: with a 20 ns edge one
+* seed of the planted fault stopped at the edge (timestep too small at presetb)
 {bits}
-vpreset presets 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 20e-9:g} 0)
+vpreset presets 0 pwl(0 {{vdd}} {RELEASE:g} {{vdd}} {RELEASE + 1e-6:g} 0)
 rpreset presets preset 1k
 
 xdut vcm out vcm out out vbn vbp vfp vfn code0 code1 code2 code3 code4 preset vcm vdd vss ota_qfg

@@ -212,7 +212,8 @@ of commit d2dd5f9 unless a row says otherwise; rows 26 onwards name their run.
      - The bias follower loop had 17 to 36 deg of phase margin (gain 77, poles at 3.4 and
        28 kHz).
      - serious
-     - 10 pF from ibias to vbn; 92 to 97 deg now.
+     - 10 pF from ibias to vbn gave 92 to 97 deg; since row 59, 4.5 pF with a 120 nA follower
+       gives 67 to 80 deg.
      - stability: pm_bias_deg
    * - 32
      - The folding line vbp came down from the supply ramp's overshoot at 17 nA and starved the

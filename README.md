@@ -22,34 +22,35 @@ gate's DC level.
 
 ## Results
 
-Figures of the CI run of commit d9b9f81 (phase margins: commit 4294127), at tt (1.2 V, 27 C),
+Figures of the CI run of commit 8c77c73, at tt (1.2 V, 27 C),
 ss_cold (1.08 V, 0 C, passives wcs) and ff_hot (1.32 V, 70 C, passives bcs). VDBA1 and VDBA2
 (their units and buffers placed and wired), the replica and the capacitor array come from their
 extracted layouts and every other block from its schematic. Each drawn-block configuration (the
 unit, the buffers, VDBA1, VDBA2, the replica and the array) ended `SIGNOFF PASS`. The whole
-filter's run misses the noise and the low-frequency corner at ff_hot, both in signoff/pending,
-and it ended `SIGNOFF FAIL` on two items of the bench and fault set (see Use).
+filter's run misses the noise and the low-frequency corner at ff_hot, both in signoff/pending
+(see Use for how that CI run ended).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.03 kHz (code 18) | 10.12 kHz (code 19) | 10.10 kHz (code 18) |
-| Q (project row) | 0.672 to 0.742 | 0.713 | 0.693 | 0.730 |
-| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 9.88 kHz (code 29, Q 0.727), 10.21 kHz (code 10, Q 0.704) | | |
-| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.70 to 10.11 kHz (codes 17 and 18) | | |
-| cycles from cal_en to cal_done | at most 250 | 226.3 | 226.3 | 226.3 |
-| supply power, calibration off | at most 3.6 uW | 1.93 uW | 1.69 uW | 2.30 uW |
-| THD, 150 mVpp at 2 kHz, after a 0.4 s hold | at most -40 dBc | -63.3 dBc | -61.6 dBc | -47.1 dBc |
-| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 125.7 uVrms | 111.0 uVrms | 156.7 uVrms: missed, in signoff/pending |
-| gain at 100 kHz | at most -30 dB | -39.0 dB | -38.2 dB | -39.4 dB |
+| f0 after calibration (-90 degree point) | 9.5 to 10.5 kHz | 10.00 kHz (code 18) | 10.13 kHz (code 19) | 10.01 kHz (code 18) |
+| Q (project row) | 0.672 to 0.742 | 0.713 | 0.693 | 0.731 |
+| f0 at ibias 80 and 125 nA (project row) | 9.5 to 10.5 kHz | 9.86 kHz (code 29, Q 0.727), 10.19 kHz (code 10, Q 0.704) | | |
+| f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.67 to 10.25 kHz (codes 17 to 19) | | |
+| cycles from cal_en to cal_done, edge after the preset timer | at most 250 | 226.3 | 226.3 | 226.3 |
+| cycles from a cal_en edge 10 us after rst_n to cal_done, after a supply ramp (project row, start-up bench) | at most 250 | 226.3 (code 18) | 226.3 (code 19) | 226.3 (code 19, one above the whole bench's) |
+| supply power, calibration off | at most 3.6 uW | 2.02 uW | 1.78 uW | 2.33 uW |
+| THD, 150 mVpp at 2 kHz, after a 0.4 s hold | at most -40 dBc | -63.2 dBc | -61.6 dBc | -47.1 dBc |
+| output noise, 100 Hz to 100 kHz | at most 150 uVrms | 125.8 uVrms | 111.0 uVrms | 156.8 uVrms: missed, in signoff/pending |
+| gain at 100 kHz | at most -30 dB | -39.0 dB | -38.2 dB | -39.6 dB |
 | buffer gain Vw/Vz | at least 0.95 | 0.9998 to 1.0016 over the corners | | |
 | low-frequency corner at 70 C | at most 20 Hz | 10.3 Hz | 7.4 Hz | 23.6 Hz: missed, in signoff/pending |
-| release with the tone present, mean vout - vcm 4 to 5 ms after cal_done (project row) | at most 30 mV | 13.1 mV | -3.9 mV | 4.9 mV |
-| vout - vcm after a 0.4 s hold (project row) | at most 30 mV | -0.04 mV | -0.05 mV | -0.24 mV |
-| f0 after the hold, three tones (project row) | 9.5 to 10.5 kHz | 9.94 kHz | 10.01 kHz | 10.04 kHz |
-| overload recovery, mean vout - vcm 20 to 25 ms after 10 ms at 1.2 V (project row) | at most 30 mV | -7.0 mV | -6.9 mV | -28.3 mV |
-| phase margin, worst loop | at least 60 deg | 77.9 deg (`signoff sim` of commit e0290a4) | 79.2 deg | 75.9 deg |
+| release with the tone present, mean vout - vcm 4 to 5 ms after cal_done (project row) | at most 30 mV | 13.0 mV | -4.6 mV | 4.7 mV |
+| vout - vcm after a 0.4 s hold (project row) | at most 30 mV | -0.03 mV | 0.07 mV | -0.20 mV |
+| f0 after the hold, three tones (project row) | 9.5 to 10.5 kHz | 9.91 kHz | 10.02 kHz | 9.95 kHz |
+| overload recovery, mean vout - vcm 20 to 25 ms after 10 ms at 1.2 V (project row) | at most 30 mV | -7.0 mV | -6.9 mV | -28.6 mV |
+| phase margin, worst loop | at least 60 deg | 67.4 deg (bias follower) | 70.6 deg (bias follower) | 75.9 deg (buffer 1) |
 | vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.01 mV | 0.01 mV | 0.17 mV |
-| model's calibrated f0 against the transistors' | at most 2% | 1.85% | 1.93% | 1.33% |
+| model's calibrated f0 against the transistors' | at most 2% | 1.84% | 1.92% | 1.32% |
 
 Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc (-47.1 dBc at
 ff_hot). The datasheet (doc/datasheet.md) has the first cut's figures and the model's beside
@@ -71,11 +72,13 @@ prints every figure (4.4 minutes on a fresh clone of commit 917dc10, most of it 
 transient). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
-whole sign-off's verdict. On a clean clone of commit 4294127 it took 47 minutes on 8 cores
-(the calibrations and the operating-point transients past the gates' release), over the 30
-minutes aimed at, and ended `SIGNOFF FAIL`: the stability bench's run at tt passed its 20-minute
-limit, and the planted fault vdba2_code_bits_swapped no longer applied to the core. Both are
-mended after that run (limit 30 minutes, patch regenerated); `make test` was not run again.
+whole sign-off's verdict. On a clean clone of commit 8c77c73 it took about 100 minutes on 8
+cores (the calibrations and operating-point transients past the gates' release; the stability
+bench at tt alone took 40 minutes and the whole bench at ss_cold 33), far over the 30 minutes
+aimed at. The whole filter's sign-off there left only the two open items above failing, but
+`make test` failed: the unit's configuration (signoff/ota_qfg.toml) failed its planted fault,
+because ngspice stopped on one faulted seed (doc/failures.md). The unit bench was mended after
+that run and its own sign-off then ended `SIGNOFF PASS`; `make test` was not run again.
 
 | target | what it writes | time on 8 cores |
 |---|---|---|

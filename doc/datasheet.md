@@ -112,8 +112,7 @@ Every digital input of an analog block enters through its own inverter (cells/in
 
 Each figure names its netlist and run. The left three columns are this cut, with VDBA1, VDBA2,
 the replica and the capacitor array from their extracted layouts and the rest from schematics,
-as signoff judges it, from the CI run of commit d9b9f81 (phase margins from the CI run of commit
-4294127). The whole bench takes .ac, .noise and the tone after the gates' release and, for the
+as signoff judges it, from the CI run of commit 8c77c73. The whole bench takes .ac, .noise and the tone after the gates' release and, for the
 tone, after a 0.4 s hold. The right three columns are the first cut with its old pseudo-resistors,
 extracted, from the sign-off run of commit 0b6a909, whose benches took every figure in the first
 milliseconds after preset let go. The model rows are the real-number model's, from the model
@@ -121,33 +120,37 @@ bench.
 
 | parameter | tt | ss_cold | ff_hot | tt, first cut | ss_cold, first cut | ff_hot, first cut | unit |
 |---|---|---|---|---|---|---|---|
-| f0 after calibration (-90 degree point) | 10.03 | 10.12 | 10.10 | 10.05 | 9.92 | 9.91 | kHz |
-| -3 dB point after calibration | 10.10 | 9.92 | 10.43 | 10.12 | 9.73 | 10.22 | kHz |
-| Q, gain at f0 over gain at 1 kHz | 0.713 | 0.693 | 0.730 | 0.712 | 0.693 | 0.729 | |
+| f0 after calibration (-90 degree point) | 10.00 | 10.13 | 10.01 | 10.05 | 9.92 | 9.91 | kHz |
+| -3 dB point after calibration | 10.08 | 9.93 | 10.34 | 10.12 | 9.73 | 10.22 | kHz |
+| Q, gain at f0 over gain at 1 kHz | 0.713 | 0.693 | 0.731 | 0.712 | 0.693 | 0.729 | |
 | calibrated code | 18 | 19 | 18 | 18 | 18 | 17 | |
-| calibration time from cal_en | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
-| supply power, calibration off | 1.93 | 1.69 | 2.30 | 1.92 | 1.68 | 2.28 | uW |
-| THD, 150 mVpp at 2 kHz | -63.3 | -61.6 | -47.1 | -61.9 | -60.2 | -63.1 | dBc |
-| HD2, HD3 | -71.0, -64.6 | -71.2, -62.5 | -48.6, -57.5 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | dBc |
-| vout DC minus vcm in the tone run | -0.06 | 0.00 | -3.33 | -0.23 | -0.17 | -0.44 | mV |
-| output noise, 100 Hz to 100 kHz | 125.7 | 111.0 | 156.7 | 119.7 | 107.2 | 139.7 | uVrms |
-| gain at 100 kHz, from 1 kHz | -39.0 | -38.2 | -39.4 | -38.9 | -38.5 | -39.7 | dB |
+| calibration time from cal_en, edge after the preset timer | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
+| calibration time from a cal_en edge 10 us after rst_n (start-up bench) | 226.3 | 226.3 | 226.3 | 726 | 726 | 726 | cycles |
+| code left by that calibration at wake | 18 | 19 | 19 | | | | |
+| supply power, calibration off | 2.02 | 1.78 | 2.33 | 1.92 | 1.68 | 2.28 | uW |
+| THD, 150 mVpp at 2 kHz | -63.2 | -61.6 | -47.1 | -61.9 | -60.2 | -63.1 | dBc |
+| HD2, HD3 | -70.6, -64.5 | -70.8, -62.6 | -48.5, -57.5 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | dBc |
+| vout DC minus vcm in the tone run | -0.05 | 0.12 | -3.31 | -0.23 | -0.17 | -0.44 | mV |
+| output noise, 100 Hz to 100 kHz | 125.8 | 111.0 | 156.8 | 119.7 | 107.2 | 139.7 | uVrms |
+| gain at 100 kHz, from 1 kHz | -39.0 | -38.2 | -39.6 | -38.9 | -38.5 | -39.7 | dB |
 | input's high-pass corner at 70 C (ac bench, code 16) | 10.3 | 7.4 | 23.6 | | | 0.26 | Hz |
-| worst phase margin (buffers, bias follower, replica, preamplifier) | 77.9 | 79.2 | 75.9 | 77.7 | 79.2 | 75.4 | deg |
+| worst phase margin (buffers, bias follower, replica, preamplifier) | 67.4 | 70.6 | 75.9 | 77.7 | 79.2 | 75.4 | deg |
 | vout error 4 to 5 ms after a supply ramp | 0.01 | 0.01 | 0.17 | 0.25 | 0.27 | 0.42 | mV |
-| replica output still moving at the end of auto-zero | 1.78 | 0.32 | 4.69 | 0.33 | 0.06 | 0.69 | mV per 2 cycles |
-| model: code, and f0 after calibration | 18, 10.21 | 19, 10.31 | 18, 10.23 | 17, 10.01 | 18, 10.10 | 17, 10.10 | kHz |
-| model bench, transistors: code, and f0 after calibration | 18, 10.03 | 19, 10.12 | 18, 10.10 | 18, 10.05 | 18, 9.92 | 17, 9.91 | kHz |
-| model's f0 error (at most 2%) | 1.85 | 1.93 | 1.33 | 0.44 | 1.80 | 1.93 | % |
+| replica output still moving at the end of auto-zero | 1.78 | 0.33 | 4.68 | 0.33 | 0.06 | 0.69 | mV per 2 cycles |
+| model: code, and f0 after calibration | 18, 10.19 | 19, 10.32 | 18, 10.14 | 17, 10.01 | 18, 10.10 | 17, 10.10 | kHz |
+| model bench, transistors: code, and f0 after calibration | 18, 10.00 | 19, 10.13 | 18, 10.01 | 18, 10.05 | 18, 9.92 | 17, 9.91 | kHz |
+| model's f0 error (at most 2%) | 1.84 | 1.92 | 1.32 | 0.44 | 1.80 | 1.93 | % |
 
 At ff_hot the noise and the input's high-pass corner miss their limits (see Known limits and
-signoff/pending), and the second harmonic of the tone is 22 dB above the first cut's.
-With ibias at 80 nA the calibration leaves 9.88 kHz at code 29 and Q 0.727; at 125 nA it leaves
-10.21 kHz at code 10 and Q 0.704. The ten mismatch seeds leave 9.70 to 10.11 kHz at codes 17
-and 18. The phase margin at tt comes from `signoff sim signoff/mellow_quad.toml stability --corner tt`
-on commit e0290a4 (about 25 minutes): in the CI run the bench passed the 20 minutes it was
-allowed, because its operating-point transient now runs past the gates' release (2.5 ms at a
-fixed step of 1 us), and its limit is now 30 minutes.
+signoff/pending), and the second harmonic of the tone is 17 dB above the first cut's.
+With ibias at 80 nA the calibration leaves 9.86 kHz at code 29 and Q 0.727; at 125 nA it leaves
+10.19 kHz at code 10 and Q 0.704. The ten mismatch seeds leave 9.67 to 10.25 kHz at codes 17
+to 19. The worst phase margin at tt and ss_cold is now the bias follower's loop (67.4 and 70.6
+degrees, with 26.6 and 27.7 kHz of bandwidth), since its follower carries 120 nA and the
+capacitor across it is 4.5 pF so that the tail line settles soon after a supply ramp; with
+20 nA and 10 pF it had 92 to 97 degrees (design review row 31). The stability bench at tt
+took 40 minutes of the CI run, and the whole bench at ss_cold 33, with the other benches
+sharing the machine.
 
 ### Mismatch
 
@@ -185,33 +188,37 @@ time constant (34 GOhm on 1.1 pF), and from the hold's end it runs the tone, thr
 
 | row (limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| release with the tone present, mean vout - vcm (30 mV) | 13.10 mV | -3.94 mV | 4.89 mV |
-| after the 0.4 s hold, vout - vcm (30 mV) | -0.04 mV | -0.05 mV | -0.24 mV |
-| THD after the hold (-40 dBc) | -63.3 dBc | -61.6 dBc | -47.1 dBc |
-| f0 after the hold, three tones (9.5 to 10.5 kHz) | 9.94 kHz | 10.01 kHz | 10.04 kHz |
-| overload recovery, mean vout - vcm (30 mV) | -6.96 mV | -6.90 mV | -28.27 mV |
+| release with the tone present, mean vout - vcm (30 mV) | 13.00 mV | -4.57 mV | 4.73 mV |
+| after the 0.4 s hold, vout - vcm (30 mV) | -0.03 mV | 0.07 mV | -0.20 mV |
+| THD after the hold (-40 dBc) | -63.2 dBc | -61.6 dBc | -47.1 dBc |
+| f0 after the hold, three tones (9.5 to 10.5 kHz) | 9.91 kHz | 10.02 kHz | 9.95 kHz |
+| overload recovery, mean vout - vcm (30 mV) | -6.96 mV | -6.86 mV | -28.57 mV |
 
-These are from the CI run of commit d9b9f81, drawn blocks extracted. The unit alone as a
-follower, held as long, leaves -4.96 to +4.29 mV over ten seeds at tt (signoff run of
-signoff/ota_qfg.toml on commit 5670b8f). At ff_hot the halves pass more than their design
+These are from the CI run of commit 8c77c73, drawn blocks extracted. The unit alone as a
+follower, held as long, leaves -4.87 to +4.32 mV over ten seeds at tt (`signoff run` of
+signoff/ota_qfg.toml on the tree that is the commit after 8c77c73; see doc/failures.md). At ff_hot the halves pass more than their design
 current (see Known limits): the second harmonic of the tone grows, and the overload moves
 the input gate further, so its recovery figure sits close to its limit there.
 
 ### Start-up
 
 The start-up bench ramps the supply from 0 V in 20 us, holds rst_n low for 20 us and runs the
-FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, so the FSM holds it
-and starts the search when the timer ends. Preset then stays high until that search is done,
-736 cycles after rst_n, and cal_done comes 726 cycles after the cal_en edge. The first
-calibration leaves codes 18, 19 and 18 at tt, ss_cold and ff_hot, as the whole bench does.
-The sensor's DC level then steps from 0 to 0.6 V, which holds vout near the supply until a
-second calibration 0.5 ms later; that one leaves the same codes here (it left one code lower
-at tt on the first cut, design review row 44). The clock runs only while the FSM has work, and
-the bench says so. vout sits 0.01, 0.01 and 0.17 mV from vcm 4 to 5 ms after the ramp at tt,
-ss_cold and ff_hot, after the release of the gates has ended, and a run started with both Z
-nodes at vdd leaves that state within 171, 241 and 104 us (CI run of commit 4294127). A 500 ms
-run at ff_hot on the first cut's cells peaked at 30.0 mV, 124 ms after the release, which is
-the drift of design review row 36 that the new pseudo-resistors remove.
+FSM in d_cosim. cal_en rises 10 us after rst_n, inside the preset timer, and the search starts
+on the edge: cal_done comes 226.3 cycles after it at tt, ss_cold and ff_hot (row
+cal_cycles_wake), and preset stays high until the timer ends, 511.3 cycles after rst_n. This
+calibration at wake leaves codes 18, 19 and 19 at tt, ss_cold and ff_hot, where the whole bench,
+which raises cal_en after the timer, leaves 18, 19 and 18: at ff_hot the search reads the tail
+line while the filter's own start-up still moves it, and ends one code high (see Known limits).
+The ac bench run by hand at ff_hot with its code set to 19 gives f0 = 10.19 kHz
+(`signoff sim` on the cells of commit d0d226e, extracted), against 10.01 kHz at code 18 in the
+whole bench. The sensor's DC level then steps from 0 to 0.6 V, which holds vout near the supply
+until a second calibration 0.5 ms later; that one leaves codes 18, 19 and 18 (it left one code
+lower at tt on the first cut, design review row 44). The clock runs only while the FSM has
+work, and the bench says so. vout sits 0.01, 0.01 and 0.17 mV from vcm 4 to 5 ms after the
+ramp at tt, ss_cold and ff_hot, after the release of the gates has ended, and a run started with
+both Z nodes at vdd leaves that state within 159, 217 and 107 us (CI run of commit 8c77c73).
+A 500 ms run at ff_hot on the first cut's cells peaked at 30.0 mV, 124 ms after the release,
+which is the drift of design review row 36 that the new pseudo-resistors remove.
 
 ![Calibrated response at the three corners](response.png)
 
@@ -224,7 +231,7 @@ the drift of design review row 36 that the new pseudo-resistors remove.
 ![THD against amplitude, real-number model](thd_model.png)
 
 doc/plot_datasheet.py draws the first four plots from the whole bench's run folders in the
-CI run of commit d9b9f81 (extracted; the tone is the one after the 0.4 s hold), and the last from
+CI run of commit 8c77c73 (extracted; the tone is the one after the 0.4 s hold), and the last from
 the records that `make model` wrote from the model bench's parameters on commit 0b6a909, before
 the new pseudo-resistors.
 

@@ -577,4 +577,16 @@ In the CI run of commit 2296bda two benches stopped at their 30-minute limits wi
 loaded by the other benches: the whole bench at ss_cold, whose small-signal transient failed
 at 1 us and then took 19 minutes at 0.25 us, so the overload run was cut off; and the stability
 bench at tt, whose ten AC sweeps of the core took about 3 minutes each. Both limits are now 45
-minutes; a CI run then takes well over the 30 minutes that the specification aims at.
+minutes; in the CI run of commit 8c77c73 they took 33 and 40 minutes, and the whole CI run took
+well over the 30 minutes that the specification aims at.
+
+## Planted pseudo-resistor fault stopped on one seed
+
+In the CI run of commit 8c77c73 the unit's configuration (signoff/ota_qfg.toml) failed its
+fault check: with the pseudo-resistor's gate on vdd, nine of the ten seeds of unit_hold left
+331 to 356 mV, far outside the row's 10 mV, but on seed 4 ngspice stopped at the 20 ns preset
+edge (timestep too small at presetb), so the row gave no value and signoff counted no pass
+turning to a fail. The same seed ran before the bias block's tail-line follower changed. The
+bench now lets preset fall over 1 us; `signoff run signoff/ota_qfg.toml` on the tree after
+that change ended SIGNOFF PASS, with the ten seeds between -4.87 and +4.32 mV and the fault at
+332 to 357 mV on every seed. That change has not been through a CI run.
