@@ -72,10 +72,10 @@ prints every figure (4.4 minutes on a fresh clone of commit 917dc10, most of it 
 transient). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
-whole sign-off's verdict. On a clean clone of commit 8c77c73 it took about 100 minutes on 8
+whole sign-off's verdict. On a clean clone of commit 8c77c73 it took 104 minutes on 8
 cores (the calibrations and operating-point transients past the gates' release; the stability
 bench at tt alone took 40 minutes and the whole bench at ss_cold 33), far over the 30 minutes
-aimed at. The whole filter's sign-off there left only the two open items above failing, but
+aimed at. The whole filter's sign-off there ended `SIGNOFF OPEN` on the two open items above, but
 `make test` failed: the unit's configuration (signoff/ota_qfg.toml) failed its planted fault,
 because ngspice stopped on one faulted seed (doc/failures.md). The unit bench was mended after
 that run and its own sign-off then ended `SIGNOFF PASS`; `make test` was not run again.

@@ -196,9 +196,10 @@ time constant (34 GOhm on 1.1 pF), and from the hold's end it runs the tone, thr
 
 These are from the CI run of commit 8c77c73, drawn blocks extracted. The unit alone as a
 follower, held as long, leaves -4.87 to +4.32 mV over ten seeds at tt (`signoff run` of
-signoff/ota_qfg.toml on the tree that is the commit after 8c77c73; see doc/failures.md). At ff_hot the halves pass more than their design
-current (see Known limits): the second harmonic of the tone grows, and the overload moves
-the input gate further, so its recovery figure sits close to its limit there.
+signoff/ota_qfg.toml on the cells and benches of commit 6bde7f1; see doc/failures.md). At
+ff_hot the halves pass more than their design current (see Known limits): the second
+harmonic of the tone grows, and the overload moves the input gate further, so its recovery
+figure sits close to its limit there.
 
 ### Start-up
 
