@@ -68,8 +68,8 @@ crossings that `make corners` does not run yet.
 ## Use
 
 `make typ` builds the drawn blocks' netlists, runs the whole filter once at tt and 100 nA and
-prints every figure (4.4 minutes on a fresh clone of commit 917dc10, most of it the calibration
-transient). `make test` is what CI runs: it builds the
+prints every figure (19.1 minutes on a fresh clone of commit ed40f43 with an empty HOME, most of it
+the calibration and the operating-point transient past the gates' release). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
 whole sign-off's verdict. On a clean clone of commit 8c77c73 it took 104 minutes on 8
