@@ -2,8 +2,8 @@
 
 mellow-quad is a second-order gm-C low-pass filter IP for the always-on sensor channel of a
 low-power microcontroller on IHP SG13G2. It sits between a sensor pin and the ADC, runs from
-1.2 V on about 1.9 uW (1.92 uW at tt, sign-off run of 0b6a909, extracted), and tunes its own corner to 10 kHz from the chip's 1 MHz clock
-whenever the controller asks. The transconductors are quasi-floating-gate VDBAs: each input
+1.2 V, and tunes its own corner to 10 kHz from the chip's 1 MHz clock whenever the controller
+asks. The transconductors are quasi-floating-gate VDBAs: each input
 pair sees its signal through two equal MIM capacitors, so it takes half the input, and a
 pseudo-resistor of two weakly-on halves, biased from replicas in the bias block, holds each
 gate's DC level.
@@ -38,8 +38,8 @@ filter's run misses the noise and the low-frequency corner at ff_hot, both in si
 | f0 over ten mismatch seeds | 9.5 to 10.5 kHz | 9.67 to 10.25 kHz (codes 17 to 19) | | |
 | cycles from cal_en to cal_done, edge after the preset timer | at most 250 | 226.3 | 226.3 | 226.3 |
 | cycles from a cal_en edge 10 us after rst_n to cal_done, after a supply ramp (project row, start-up bench) | at most 250 | 226.3 (code 18) | 226.3 (code 19) | 226.3 (code 19, one above the whole bench's) |
-| supply power, calibration off | at most 3.6 uW | 2.02 uW | 1.78 uW | 2.33 uW |
-| THD, 150 mVpp at 2 kHz, after a 0.4 s hold | at most -40 dBc | -63.2 dBc | -61.6 dBc | -47.1 dBc |
+| supply power of the analog core, calibration off; the calibration FSM's own supply with clk running is not included | at most 3.6 uW | 2.02 uW | 1.78 uW | 2.33 uW |
+| THD, 150 mVpp at 2 kHz, after a 0.4 s hold | at most -40 dBc | -63.2 dBc | -61.6 dBc | -47.1 dBc, which includes vout's drift in the first milliseconds of the tone and so overstates the distortion |
 | output noise, 100 Hz to 100 kHz | at most 150 uVrms | 125.8 uVrms | 111.0 uVrms | 156.8 uVrms: missed, in signoff/pending |
 | gain at 100 kHz | at most -30 dB | -39.0 dB | -38.2 dB | -39.6 dB |
 | buffer gain Vw/Vz | at least 0.95 | 0.9998 to 1.0016 over the corners | | |
@@ -52,8 +52,12 @@ filter's run misses the noise and the low-frequency corner at ff_hot, both in si
 | vout error 4 to 5 ms after a supply ramp | at most 30 mV | 0.01 mV | 0.01 mV | 0.17 mV |
 | model's calibrated f0 against the transistors' | at most 2% | 1.84% | 1.92% | 1.32% |
 
-Both stretch rows are met: f0 within 3% at every corner, and THD under -46 dBc (-47.1 dBc at
-ff_hot). The datasheet (doc/datasheet.md) has the first cut's figures and the model's beside
+Both stretch rows are met at the three corners: THD under -46 dBc (-47.1 dBc at ff_hot), and
+f0 within 3% for the calibrations that it was measured on, a cal_en edge after the preset
+timer (whole bench) and one 10 us after rst_n in the start-up bench, whose code 19 at ff_hot
+gives 10.19 kHz in the ac bench. A cal_en sooner after reset can end further from the code of a
+calibration after the timer (datasheet, Known limits), and the ten mismatch seeds reach
+9.67 kHz, 3.3% low. The datasheet (doc/datasheet.md) has the first cut's figures and the model's beside
 these.
 
 Only `SIGNOFF PASS` is signed off, and only the sign-off run in CI judges these rows.
@@ -77,8 +81,8 @@ cores (the calibrations and operating-point transients past the gates' release; 
 bench at tt alone took 40 minutes and the whole bench at ss_cold 33), far over the 30 minutes
 aimed at. The whole filter's sign-off there ended `SIGNOFF OPEN` on the two open items above, but
 `make test` failed: the unit's configuration (signoff/ota_qfg.toml) failed its planted fault,
-because ngspice stopped on one faulted seed (doc/failures.md). The unit bench was mended after
-that run and its own sign-off then ended `SIGNOFF PASS`; `make test` was not run again.
+because ngspice stopped on one faulted seed (doc/failures.md). With the unit bench mended, CI
+on commit c8b0dd0 passed, in 6750 s.
 
 | target | what it writes | time on 8 cores |
 |---|---|---|

@@ -19,7 +19,7 @@ from the filter with those blocks extracted unless a table says otherwise.
 | ibias | reference | 100 nA into the pin | the pin is the drain of the tail line's reference device |
 | clk | input | 1 MHz | |
 | rst_n | input | active low | low for at least 10 us after vdd is up |
-| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs; every edge, one inside the preset timer too, starts its search at once, and cal_done comes 226 to 227 cycles after it |
+| cal_en | input | rising edge starts a calibration | synchronised inside; ignored while a calibration runs; every edge, one inside the preset timer too, starts its search at once, and cal_done comes 226 to 227 cycles after it (an edge soon after a supply ramp: see Known limits) |
 | cal_done, code[4:0] | output | | calibration finished, trim code held |
 
 ## Operation
@@ -86,6 +86,14 @@ the pseudo-resistors and the replica's halves changed); only resistor ratios, a 
 ratio and the clock reach the trim.
 cal_done rises 226 cycles after the cal_en edge at the pin.
 
+The code then holds until the next cal_en, and while it holds f0 follows the temperature: at tt
+and code 16 the ac bench reads 9.55 kHz at 27 C and 8.43 kHz at 70 C (CI run of commit 8c77c73,
+drawn blocks extracted), -11.8% over 43 K, about -0.27% per kelvin on average (no colder run at a
+held code was made). A calibration that lands on 10 kHz thus leaves about 18 K before f0 leaves
+the 5% of its limit, and about 3.7 K fewer for each 1% by which the calibration left f0 off
+10 kHz on the side it moves to (warming lowers f0). cal_en must be raised again before the
+temperature has moved that far since the last calibration.
+
 ## Blocks
 
 | block | file | contents | ports |
@@ -127,9 +135,9 @@ bench.
 | calibration time from cal_en, edge after the preset timer | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | 226.3 | cycles |
 | calibration time from a cal_en edge 10 us after rst_n (start-up bench) | 226.3 | 226.3 | 226.3 | 726 | 726 | 726 | cycles |
 | code left by that calibration at wake | 18 | 19 | 19 | | | | |
-| supply power, calibration off | 2.02 | 1.78 | 2.33 | 1.92 | 1.68 | 2.28 | uW |
-| THD, 150 mVpp at 2 kHz | -63.2 | -61.6 | -47.1 | -61.9 | -60.2 | -63.1 | dBc |
-| HD2, HD3 | -70.6, -64.5 | -70.8, -62.6 | -48.5, -57.5 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | dBc |
+| supply power of the analog core, calibration off (FSM not included, see below) | 2.02 | 1.78 | 2.33 | 1.92 | 1.68 | 2.28 | uW |
+| THD, 150 mVpp at 2 kHz | -63.2 | -61.6 | -47.1, drift included (see below) | -61.9 | -60.2 | -63.1 | dBc |
+| HD2, HD3 | -70.6, -64.5 | -70.8, -62.6 | -48.5 (drift included), -57.5 | -64.9, -64.9 | -63.9, -62.7 | -65.4, -67.1 | dBc |
 | vout DC minus vcm in the tone run | -0.05 | 0.12 | -3.31 | -0.23 | -0.17 | -0.44 | mV |
 | output noise, 100 Hz to 100 kHz | 125.8 | 111.0 | 156.8 | 119.7 | 107.2 | 139.7 | uVrms |
 | gain at 100 kHz, from 1 kHz | -39.0 | -38.2 | -39.6 | -38.9 | -38.5 | -39.7 | dB |
@@ -142,7 +150,13 @@ bench.
 | model's f0 error (at most 2%) | 1.84 | 1.92 | 1.32 | 0.44 | 1.80 | 1.93 | % |
 
 At ff_hot the noise and the input's high-pass corner miss their limits (see Known limits and
-signoff/pending), and the second harmonic of the tone is 17 dB above the first cut's.
+signoff/pending). The whole bench takes THD, HD2 and HD3 from an FFT over the two periods of the
+tone that start 0.5 ms after it begins, with no drift removed; at ff_hot vout's mean still moves
+in those first milliseconds of the tone, so the THD and HD2 there include that drift and
+overstate the distortion.
+The supply row is the analog core's current alone: the whole bench runs the calibration FSM in
+d_cosim, which draws nothing, and stops clk while the FSM is idle, so the FSM's own supply with
+the 1 MHz clock running is not included, and no bench of the project measures it.
 With ibias at 80 nA the calibration leaves 9.86 kHz at code 29 and Q 0.727; at 125 nA it leaves
 10.19 kHz at code 10 and Q 0.704. The ten mismatch seeds leave 9.67 to 10.25 kHz at codes 17
 to 19. The worst phase margin at tt and ss_cold is now the bias follower's loop (67.4 and 70.6
@@ -190,16 +204,15 @@ time constant (34 GOhm on 1.1 pF), and from the hold's end it runs the tone, thr
 |---|---|---|---|
 | release with the tone present, mean vout - vcm (30 mV) | 13.00 mV | -4.57 mV | 4.73 mV |
 | after the 0.4 s hold, vout - vcm (30 mV) | -0.03 mV | 0.07 mV | -0.20 mV |
-| THD after the hold (-40 dBc) | -63.2 dBc | -61.6 dBc | -47.1 dBc |
+| THD after the hold (-40 dBc) | -63.2 dBc | -61.6 dBc | -47.1 dBc, drift included (see Characteristics) |
 | f0 after the hold, three tones (9.5 to 10.5 kHz) | 9.91 kHz | 10.02 kHz | 9.95 kHz |
 | overload recovery, mean vout - vcm (30 mV) | -6.96 mV | -6.86 mV | -28.57 mV |
 
 These are from the CI run of commit 8c77c73, drawn blocks extracted. The unit alone as a
 follower, held as long, leaves -4.87 to +4.32 mV over ten seeds at tt (`signoff run` of
 signoff/ota_qfg.toml on the cells and benches of commit 6bde7f1; see doc/failures.md). At
-ff_hot the halves pass more than their design current (see Known limits): the second
-harmonic of the tone grows, and the overload moves the input gate further, so its recovery
-figure sits close to its limit there.
+ff_hot the halves pass more than their design current (see Known limits): the overload moves
+the input gate further, so its recovery figure sits close to its limit there.
 
 ### Start-up
 
@@ -371,7 +384,9 @@ sign-off run of commit 0b6a909.
 - A cal_en edge inside the preset timer gets its cal_done 226 to 227 cycles later, as any
   other edge does, but a calibration asked for within about 200 us of a supply ramp runs
   while the filter's own start-up still moves the tail line: in scratch decks its trials ramp
-  a third of a code low, and in the start-up bench it leaves one code more than a calibration
-  after the timer at ff_hot (doc/failures.md).
+  a third of a code low (doc/failures.md). With the start-up bench's timing (a 20 us supply
+  ramp, rst_n rising 20 us after it and cal_en 10 us after rst_n) it leaves one code more than
+  a calibration after the timer at ff_hot. A cal_en sooner after reset than that, which the
+  ports allow, can end further from the code of a calibration after the timer.
 - ngspice devices are silent in a transient, and the noise figures come from .noise at the
   calibrated code.

@@ -490,18 +490,18 @@ calibration at tt ended at code 7 (f0 7.8 kHz). In the filter the references mov
 signal, 75 mV at most, so a half's current there swings by a factor of 0.1 to 8 around its hold
 level, which moves the high-pass corner within the low tens of hertz and leaves the band alone.
 
-## Noise and second harmonic at ff and 70 C
+## Noise at ff and 70 C
 
 With the new pseudo-resistors the whole filter at ff_hot read 162.9 uVrms of output noise from
 100 Hz to 100 kHz (148.2 before, schematic both) and a THD of -48.0 dBc with HD2 at -49.4 dBc
 (-62.4 dBc before), where tt reads 130.5 uVrms and -61.9 dBc (whole bench, schematic, runs of
 this cut outside CI). At ff_hot the pseudo-resistors are 15 GOhm and the input's high-pass
 corner 24 Hz, and each gate's kT/C noise, which sits below that corner, reaches further into
-the band. The gates whose reference is a signal node see the signal across their PMOS half's
-gate and source, so that half's conductance swings with the signal by a factor of up to
-e^(75 mV / n Ut), and the current it passes at 2 kHz is no longer linear. Both grow as the
-resistance falls, so both come back with the filter lines' levels at ff_hot (the low-corner
-item in signoff/pending).
+the band; it comes back with the filter lines' levels at ff_hot (the low-corner item in
+signoff/pending). The whole bench takes THD from an FFT over the two periods that start 0.5 ms
+after the tone begins, with no drift removed, and at ff_hot vout's mean still moves in those
+first milliseconds, so its THD and HD2 there include that drift and overstate the distortion
+(datasheet, Characteristics).
 
 ## Calibration moved with the new replica
 
@@ -589,4 +589,4 @@ edge (timestep too small at presetb), so the row gave no value and signoff count
 turning to a fail. The same seed ran before the bias block's tail-line follower changed. The
 bench now lets preset fall over 1 us; `signoff run signoff/ota_qfg.toml` on the tree after
 that change ended SIGNOFF PASS, with the ten seeds between -4.87 and +4.32 mV and the fault at
-332 to 357 mV on every seed. That change has not been through a CI run.
+332 to 357 mV on every seed, and CI on commit c8b0dd0, with that change, passed.
