@@ -82,7 +82,10 @@ bench at tt alone took 40 minutes and the whole bench at ss_cold 33), far over t
 aimed at. The whole filter's sign-off there ended `SIGNOFF OPEN` on the two open items above, but
 `make test` failed: the unit's configuration (signoff/ota_qfg.toml) failed its planted fault,
 because ngspice stopped on one faulted seed (doc/failures.md). With the unit bench mended, CI
-on commit c8b0dd0 passed, in 6750 s.
+on commit c8b0dd0 passed, in 6750 s. On a clean clone of commit aff8714 the whole bench at
+ss_cold, the stability bench at tt and the ac bench at ss_cold ran past their 45, 45 and 20
+minutes, so signoff/mellow_quad.toml now doubles every bench's time-out (patience = 2;
+doc/failures.md).
 
 | target | what it writes | time on 8 cores |
 |---|---|---|

@@ -590,3 +590,19 @@ turning to a fail. The same seed ran before the bias block's tail-line follower 
 bench now lets preset fall over 1 us; `signoff run signoff/ota_qfg.toml` on the tree after
 that change ended SIGNOFF PASS, with the ten seeds between -4.87 and +4.32 mV and the fault at
 332 to 357 mV on every seed, and CI on commit c8b0dd0, with that change, passed.
+
+## Benches past their time-outs again
+
+In the CI run of commit aff8714 (clean clone, empty HOME, 8 cores, eight runs at once) three runs
+stopped at their time-outs: the whole bench at ss_cold at 45 minutes, whose small-signal
+transient failed at 1 us and then ran 20 minutes at 0.25 us, leaving too little for the hold,
+the tone and the overload; the stability bench at tt at 45 minutes; and the ac bench at ss_cold
+at 20 minutes, whose operating-point transient failed at 1 us after 4 minutes and had not ended
+at 0.25 us. The same decks ended inside their limits in the CI run of commit 8c77c73 (the first
+two in 33 and 40 minutes), and CI on commit c8b0dd0 passed; the figures that the run of aff8714
+did give at ff_hot match those of 8c77c73. Other runs there came near their limits too: the
+start-up bench 17 of 20 minutes, the model bench at tt 26 of 30, and the whole bench at ibias
+125 nA 41 of 45. The configuration now sets patience = 2, which doubles every time-out; no
+bench, deck or row changed. The cause is not removed: at ss_cold the operating-point transient
+fails at its first step of 1 us in both benches, and CI takes far longer than the 30 minutes
+aimed at.
