@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,25 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|timestep too s
 
 class BenchError(Exception):
     """A simulation or a measurement that could not be done."""
+
+
+def concurrently(*calls):
+    """Run calls that share nothing, each one ngspice on one thread after another, side by side,
+    and return their results in order. Every call is let end; then the first failure is raised.
+    An OPTRAN deck takes its operating point afresh for each analysis, so a deck with several
+    analyses is split into decks that run together instead."""
+    with ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append((future.result(), None))
+            except Exception as error:  # raised below, once every call has ended
+                outcomes.append((None, error))
+    for _, error in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _ in outcomes]
 
 
 def fail(message):

@@ -13,8 +13,8 @@ import numpy as np
 
 import smallsignal
 import whole
-from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, STATE, BenchError, Setting, code_bits, fail, last_point, run,
-                         small_signal, supplies, values, with_state)
+from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, STATE, BenchError, Setting, code_bits, concurrently, fail,
+                         last_point, run, small_signal, supplies, values, with_state)
 from measure import MeasureError, acresp, blocks, wrdata
 
 CODES = range(32)
@@ -556,24 +556,41 @@ def main():
     if not setting.corner:
         raise BenchError("SIGNOFF_CORNER is not set; run this bench through signoff")
 
-    # blocks with their loads, from power-up with preset held
+    # blocks with their loads, from power-up with preset held; the ladder's taps at its end
     run(setting, "loads_startup", loads_deck(setting, "held"))
-    small_signal(setting, "loads", with_state(loads_deck(setting, "falling"), setting.folder / "loads.raw"),
-                 stop=SLOW_STOP, steps=SLOW_STEPS)
-    loads = loads_figures(setting)
     names, last = last_point(setting.folder / "loads.raw")
     state = {name.lower(): value for (name, _), value in zip(names, last)}
     try:
         taps = {tap: state[f"v({tap})"] for tap in ("t1", "th", "vrefl")}
     except KeyError as missing:
         raise BenchError(f"loads.raw holds no {missing.args[0]}") from None
+    whole.compile_fsm(setting)
 
-    unit = unit_figures(setting, run(setting, "unit", unit_deck(setting)), loads["divider"])
-    gate_gm = replica_gate_gm(run(setting, "replica", replica_deck(setting, taps)))
-    run(setting, "ramp", ramp_deck(setting))
+    # Every deck from here on needs no other's result, so they all run side by side: the blocks'
+    # own decks, and the transistors' own calibration followed by f0 of the whole filter at the
+    # code it left.
+    def transistors():
+        run(setting, "calibration", calibration_deck(setting))
+        code = int(whole.calibration_figures(setting)["code"])
+        return code, transistor_f0(setting, code)
+
+    def loads_run():
+        small_signal(setting, "loads", with_state(loads_deck(setting, "falling"), setting.folder / "loads.raw"),
+                     stop=SLOW_STOP, steps=SLOW_STEPS)
+        return loads_figures(setting)
+
+    loads, unit_log, replica_log, _, _, (code, f0_transistor) = concurrently(
+        loads_run,
+        lambda: run(setting, "unit", unit_deck(setting)),
+        lambda: run(setting, "replica", replica_deck(setting, taps)),
+        lambda: run(setting, "ramp", ramp_deck(setting)),
+        lambda: run(setting, "comparator", comparator_deck(setting, taps)),
+        transistors)
+
+    unit = unit_figures(setting, unit_log, loads["divider"])
+    gate_gm = replica_gate_gm(replica_log)
     step = taps["t1"] - taps["vrefl"]
     replica = replica_gm(gate_gm, ramps(setting), step, loads["ramp_node_f"])
-    run(setting, "comparator", comparator_deck(setting, taps))
     offset, resolution = comparator_offset(setting)
     print(f"note: the comparator offset is {offset * 1e3:.3f} mV, resolved to {resolution * 1e3:.2f} mV")
 
@@ -581,12 +598,6 @@ def main():
                     "comparator_offset_v": offset}
     params_path = setting.folder / "params.json"
     params_path.write_text(json.dumps(parameters(setting, loads, unit, blocks_found), indent=2) + "\n")
-
-    # the transistors' own calibration, then f0 of the whole filter at the code it left
-    whole.compile_fsm(setting)
-    run(setting, "calibration", calibration_deck(setting))
-    code = int(whole.calibration_figures(setting)["code"])
-    f0_transistor = transistor_f0(setting, code)
 
     model = run_model(setting, params_path)
     figures = {

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from filterbench import (CORE, SLOW_STEPS, SLOW_STOP, BenchError, Setting, code_bits, fail, last_point, small_signal,
+from filterbench import (CORE, SLOW_STEPS, SLOW_STOP, BenchError, Setting, code_bits, concurrently, fail, last_point, small_signal,
                          with_state, STATE, run, static_controls, supplies)
 from measure import MeasureError, wrdata
 from smallsignal import MID_CODE, startup_deck
@@ -202,10 +202,13 @@ def loop_netlist(setting):
     return path, loops
 
 
-def injection(loop):
-    """Control lines of the two sweeps of one loop. The node that stays may be a port, whose
-    flat name is the parent's, so only the moved terminal's node is probed, and the other side
-    is found from the AC level of the voltage source."""
+KINDS = ("voltage", "current")
+
+
+def injection(loop, kinds=KINDS):
+    """Control lines of the sweeps of one loop, both by default. The node that stays may be a
+    port, whose flat name is the parent's, so only the moved terminal's node is probed, and the
+    other side is found from the AC level of the voltage source."""
     moved = f"v({loop.instance}.loop)"
     if loop.cut.side == "forward":
         back, forward = f"{moved} - injected", moved
@@ -214,6 +217,8 @@ def injection(loop):
     lines = []
     for source, kind, level in ((f"v.{loop.instance}.vloop", "voltage", 1),
                                 (f"i.{loop.instance}.iloop", "current", 0)):
+        if kind not in kinds:
+            continue
         lines.append(f"""alter {source} acmag=1
 ac {SWEEP}
 let injected = {level}
@@ -239,7 +244,7 @@ def autozero_controls(code):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(setting, state, loops):
+def loop_deck(setting, state, loops, kinds=KINDS):
     controls = static_controls(MID_CODE, "slow") if state == "filter" else autozero_controls(MID_CODE)
     saved = [f"v({node})" for node in OP_NODES[state]]
     for loop in loops:
@@ -258,7 +263,7 @@ set wr_singlescale
 set wr_vecnames
 save {" ".join(saved)}
 OPTRAN
-{chr(10).join(injection(loop) for loop in loops)}
+{chr(10).join(injection(loop, kinds) for loop in loops)}
 setplot op1
 print {" ".join(f"v({node})" for node in OP_NODES[state])}
 .endc
@@ -312,21 +317,26 @@ def main():
     for node in sum(HOLDS.values(), []):
         if f"v({node})" not in nodes:
             raise BenchError(f"the core has no node {node} to hold")
-    for state in ("filter", "autozero"):
-        loops = [loop for loop in resolved if loop.state == state]
-        # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual
-        # steps in between, so it tries 1 us first instead of after four failures.
-        deck = with_state(loop_deck(setting, state, loops), start)
-        if state == "autozero":
-            log = small_signal(setting, state, deck, ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u"))
-        else:
-            log = small_signal(setting, state, deck, SLOW_STEPS, SLOW_STOP)
+    # One deck for each sweep of each loop, all run side by side: every .ac takes its operating
+    # point afresh from OPTRAN's transient, so sweeps in one deck would only run one after another.
+    # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual steps in
+    # between, so it tries 1 us first instead of after four failures.
+    def sweep(loop, kind):
+        deck = with_state(loop_deck(setting, loop.state, [loop], (kind,)), start)
+        name = f"{loop.state}_{loop.name}_{kind}"
+        if loop.state == "autozero":
+            return lambda: small_signal(setting, name, deck, ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u"))
+        return lambda: small_signal(setting, name, deck, SLOW_STEPS, SLOW_STOP)
+
+    runs = [(loop, kind) for loop in resolved for kind in KINDS]
+    logs = concurrently(*(sweep(loop, kind) for loop, kind in runs))
+    for (loop, kind), log in zip(runs, logs):
         point = dict(re.findall(r"(?m)^v\((\S+)\)\s*=\s*(\S+)", log))
-        missing = [node for node in OP_NODES[state] if node not in point]
+        missing = [node for node in OP_NODES[loop.state] if node not in point]
         if missing:
-            raise BenchError(f"the {state} log has no operating point of {', '.join(missing)}")
-        print(f"operating point, {state}: " +
-              ", ".join(f"{node} {float(point[node]):.4f} V" for node in OP_NODES[state]))
+            raise BenchError(f"the {loop.state} log of the {loop.title} has no operating point of {', '.join(missing)}")
+        print(f"operating point, {loop.state}, {loop.title}, {kind} sweep: " +
+              ", ".join(f"{node} {float(point[node]):.4f} V" for node in OP_NODES[loop.state]))
 
     margins = {}
     failures = []

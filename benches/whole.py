@@ -19,7 +19,7 @@ import sys
 
 import numpy as np
 
-from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, BenchError, Setting, fail, run, small_signal,
+from filterbench import (CORE, ROOT, SLOW_STEPS, SLOW_STOP, BenchError, Setting, concurrently, fail, run, small_signal,
                          static_controls, supplies, values, with_state, STATE)
 from measure import MeasureError, acresp, tone, wrdata
 
@@ -158,8 +158,23 @@ wrdata calibration.txt v(ena) v(doned) v(src) v(azd) v(c0) v(c1) v(c2) v(c3) v(c
 """
 
 
-def small_signal_deck(setting, code):
-    return setting.preamble("ac and noise at the calibrated code") + supplies(setting, ramp=False) + f"""
+AC_CARDS = """ac dec 50 1 10meg
+let h = v(vout)/v(src)
+wrdata ac.txt h
+"""
+NOISE_CARDS = """noise v(vout) vin_src dec 20 100 100k
+setplot noise1
+wrdata noise.txt onoise_spectrum
+setplot noise2
+let noise_uvrms = onoise_total*1e6
+print noise_uvrms
+"""
+
+
+def small_signal_deck(setting, code, title, cards):
+    """One small-signal analysis at the calibrated code. Each analysis takes its own operating
+    point from OPTRAN's transient, so .ac and .noise are decks of their own that run together."""
+    return setting.preamble(title) + supplies(setting, ramp=False) + f"""
 vin_src src 0 dc 0.6 ac 1
 rsrc src vin 10k
 {static_controls(code, "slow")}
@@ -169,16 +184,7 @@ rsrc src vin 10k
 set wr_singlescale
 set wr_vecnames
 OPTRAN
-ac dec 50 1 10meg
-let h = v(vout)/v(src)
-wrdata ac.txt h
-noise v(vout) vin_src dec 20 100 100k
-setplot noise1
-wrdata noise.txt onoise_spectrum
-setplot noise2
-let noise_uvrms = onoise_total*1e6
-print noise_uvrms
-.endc
+{cards}.endc
 .end
 """
 
@@ -406,18 +412,28 @@ def main():
     # The code is final two cycles before cal_done, and preset falls on the edge of cal_done.
     # The later runs start from a point before that edge, so their own preset lets the gates go.
     before = figures.pop("done_s") - PERIOD
-    log = small_signal(setting, "small_signal", with_state(small_signal_deck(setting, code), held, before),
-                       SLOW_STEPS, SLOW_STOP)
+
+    def small(name, title, cards):
+        deck = with_state(small_signal_deck(setting, code, title, cards), held, before)
+        return lambda: small_signal(setting, name, deck, SLOW_STEPS, SLOW_STOP)
+
+    # A mismatch sample, or a run at another bias current, judges only the calibrated response
+    # (f0 and Q), so it runs neither .noise nor the runs after the calibration. The runs that
+    # follow all start from the calibration's state and run side by side.
+    full = "mismatch" not in setting.header.read_text() and setting.params.get("ibias", "100n") == "100n"
+    calls = [small("small_signal", "ac at the calibrated code", AC_CARDS)]
+    if full:
+        calls += [small("noise", "noise at the calibrated code", NOISE_CARDS),
+                  lambda: after_calibration(setting, code, held, before)]
+    done = concurrently(*calls)
     response = acresp.load(setting.folder / "ac.txt")
     figures["f0_hz"] = response.f0_hz()
     figures["f3db_hz"] = response.f3db_hz()
     figures["stop_db"] = response.stop_db()
     figures["q"] = response.q()
-    figures |= values(log, ["noise_uvrms"])
-
-    # A mismatch sample, or a run at another bias current, judges only the calibrated response.
-    if "mismatch" not in setting.header.read_text() and setting.params.get("ibias", "100n") == "100n":
-        figures |= after_calibration(setting, code, held, before)
+    if full:
+        figures |= values(done[1], ["noise_uvrms"])
+        figures |= done[2]
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
