@@ -271,9 +271,12 @@ CORE = ("xcore vin vout vcm vrefl vrefh ibias code0 code1 code2 code3 code4 "
 # 5 mV of its hold level 1.6 to 1.9 ms after the edge, unit follower with the tone, tt, ss_cold
 # and ff_hot), during which every gate's high-pass corner sweeps down from several kHz. A fixed
 # step of 2 us failed there at tt and ss_cold (timestep too small), and 1 us, 0.5 us and 2 us
-# at ss_cold, so 1 us is tried first and 0.25 us after it.
+# at ss_cold, so 1 us is tried first. Such a failure comes from the path that the step control
+# happens to take, not from the circuit: on seed 7 of the mismatch run at tt, where 1 us and
+# 0.8 us failed, 0.9 us and 1.1 us converged with vout 40 uV apart. Those two are tried next,
+# then 0.25 us, which takes about three times as long.
 SLOW_STOP = "2.5m"
-SLOW_STEPS = ("1u", "0.25u")
+SLOW_STEPS = ("1u", "0.9u", "1.1u", "0.25u")
 
 
 def small_signal(setting, name, deck, steps=("0.5u", "0.25u", "0.1u", "0.05u", "1u", "0.02u"), stop="250u"):

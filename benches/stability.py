@@ -320,12 +320,13 @@ def main():
     # One deck for each sweep of each loop, all run side by side: every .ac takes its operating
     # point afresh from OPTRAN's transient, so sweeps in one deck would only run one after another.
     # The auto-zero state converges at 1 us and at 0.02 us but at none of the usual steps in
-    # between, so it tries 1 us first instead of after four failures.
+    # between, so it tries 1 us and its neighbours first instead of after four failures.
     def sweep(loop, kind):
         deck = with_state(loop_deck(setting, loop.state, [loop], (kind,)), start)
         name = f"{loop.state}_{loop.name}_{kind}"
         if loop.state == "autozero":
-            return lambda: small_signal(setting, name, deck, ("1u", "0.02u", "0.5u", "0.25u", "0.1u", "0.05u"))
+            return lambda: small_signal(setting, name, deck, ("1u", "0.9u", "1.1u", "0.02u", "0.5u", "0.25u", "0.1u",
+                                                               "0.05u"))
         return lambda: small_signal(setting, name, deck, SLOW_STEPS, SLOW_STOP)
 
     runs = [(loop, kind) for loop in resolved for kind in KINDS]
