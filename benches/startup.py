@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from filterbench import BenchError, Setting, concurrently, fail, run
+from filterbench import BenchError, Setting, fail, run
 from measure import MeasureError, raw
 from whole import PERIOD, SINE_FROM, calibration_deck, compile_fsm, crossing
 
@@ -272,17 +272,14 @@ def main():
           f"preset timer, it is a digital source")
 
     stop = WINDOW[1] + arguments.drift_ms * 1e-3
-    # The run from Z nodes at vdd shares nothing with the main sequence, so the two run side by side.
-    calls = [lambda: run(setting, "main", deck(setting, False, stop, DRIFT_MAX_STEP if arguments.drift_ms else MAX_STEP))]
-    if not arguments.drift_ms:
-        calls.append(lambda: run(setting, "z_high", deck(setting, True, WINDOW[1])))
-    concurrently(*calls)
+    run(setting, "main", deck(setting, False, stop, DRIFT_MAX_STEP if arguments.drift_ms else MAX_STEP))
     data = raw.read(setting.folder / "main.raw")
     figures, release = analyse_main(setting, data)
     if arguments.drift_ms:
         print(f"note: drift run of {arguments.drift_ms:g} ms more at {os.environ.get('SIGNOFF_TEMP', '?')} C")
         figures |= analyse_drift(data, release)
     else:
+        run(setting, "z_high", deck(setting, True, WINDOW[1]))
         figures |= analyse_z_high(setting, raw.read(setting.folder / "z_high.raw"))
 
     for name, value in figures.items():

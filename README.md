@@ -76,16 +76,12 @@ prints every figure (19.1 minutes on a fresh clone of commit ed40f43 with an emp
 the calibration and the operating-point transient past the gates' release). `make test` is what CI runs: it builds the
 drawn blocks and their merged netlists, then runs the script tests and each drawn block's
 sign-off beside the whole sign-off, prints their logs and the open items, and ends with the
-whole sign-off's verdict. On a clean clone of commit 8c77c73 it took 104 minutes on 8
-cores (the calibrations and operating-point transients past the gates' release; the stability
-bench at tt alone took 40 minutes and the whole bench at ss_cold 33), far over the 30 minutes
-aimed at. The whole filter's sign-off there ended `SIGNOFF OPEN` on the two open items above, but
-`make test` failed: the unit's configuration (signoff/ota_qfg.toml) failed its planted fault,
-because ngspice stopped on one faulted seed (doc/failures.md). With the unit bench mended, CI
-on commit c8b0dd0 passed, in 6750 s. On a clean clone of commit aff8714 the whole bench at
-ss_cold, the stability bench at tt and the ac bench at ss_cold ran past their 45, 45 and 20
-minutes, so signoff/mellow_quad.toml now doubles every bench's time-out (patience = 2;
-doc/failures.md).
+whole sign-off's verdict. CI must end within 7200 s, and aims at 30 minutes. On a clean clone
+of commit 45bdf59 (8 cores, empty HOME) .ci/run took 94 minutes, of which the whole sign-off's
+spec check took 4710 s and its planted faults 902 s. The benches split their operating-point
+transients into decks of one analysis each and run them side by side, and signoff/mellow_quad.toml
+doubles every bench's time-out (patience = 2). That run failed, because the start-up bench's two
+runs, side by side there, stopped on Icarus; they now run one after the other (doc/failures.md).
 
 | target | what it writes | time on 8 cores |
 |---|---|---|

@@ -162,9 +162,7 @@ With ibias at 80 nA the calibration leaves 9.86 kHz at code 29 and Q 0.727; at 1
 to 19. The worst phase margin at tt and ss_cold is now the bias follower's loop (67.4 and 70.6
 degrees, with 26.6 and 27.7 kHz of bandwidth), since its follower carries 120 nA and the
 capacitor across it is 4.5 pF so that the tail line settles soon after a supply ramp; with
-20 nA and 10 pF it had 92 to 97 degrees (design review row 31). The stability bench at tt
-took 40 minutes of the CI run, and the whole bench at ss_cold 33, with the other benches
-sharing the machine.
+20 nA and 10 pF it had 92 to 97 degrees (design review row 31).
 
 ### Mismatch
 

@@ -606,3 +606,34 @@ start-up bench 17 of 20 minutes, the model bench at tt 26 of 30, and the whole b
 bench, deck or row changed. The cause is not removed: at ss_cold the operating-point transient
 fails at its first step of 1 us in both benches, and CI takes far longer than the 30 minutes
 aimed at.
+
+## CI past its two hours
+
+The landing CI of commit 970664c did not end within its 7200 s; the whole sign-off's spec check
+alone took 6962 s there. On a clean clone of the same commit (8 cores, empty HOME) .ci/run took
+153 minutes: 6664 s of spec and 2283 s of planted faults. The per-deck times of that run showed
+three causes. An OPTRAN deck takes its operating point afresh for every analysis, so each
+deck's analyses ran the same 2.5 ms settling transient one after another: .ac and .noise in the
+whole bench, ten sweeps in the stability bench (51 minutes at tt), and the model bench's block
+decks and its own calibration, which need nothing from each other, one by one. A failed first
+step of 1 us fell back to 0.25 us, which takes about three times as long, in nine decks of the
+spec check and in the faulted model bench at ss_cold, and the stability bench's auto-zero deck
+at tt fell to 0.02 us. And the ten mismatch seeds and the two bias-current runs each ran a
+.noise that no row judges.
+
+The decks now hold one analysis each and run side by side, the model bench's independent decks
+run side by side, and only the corner runs take .noise. A 1 us failure comes from the path that
+the step control happens to take: on seed 7, where 1 us and 0.8 us failed, 0.9 us and 1.1 us
+converged with vout 40 uV apart, so those two are tried before 0.25 us. In the CI run of commit
+45bdf59 the spec check took 4710 s, the planted faults 902 s and .ci/run 94 minutes. Of the
+figures that rows judge, all that the run gave matched the run of 970664c but for three, which
+moved in their fourth or fifth digit: the low-frequency corner at ff_hot and 70 C (23.5825
+against 23.5768 Hz) and f0 of seeds 7 and 8 (9668.68 and 9977.24 against 9668.67 and
+9977.08 Hz). Among the other printed figures the ac bench's low corner at ss_cold moved from
+8.755 to 8.756 Hz and seed 8's Q from 0.72264 to 0.72262.
+
+The same run broke the start-up bench. Its main run and its run from Z nodes at vdd, each with
+the FSM in d_cosim, ran side by side in one folder there, and the main run stopped on Icarus
+time reversals at all three corners, which it had never done when run alone. The cause was not
+looked into further; the two run one after the other again.
+
